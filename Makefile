@@ -1,0 +1,44 @@
+# ascolgate build and tests
+
+BUILD := build
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: build test seqr-test script-test cosim-smoke cases clean
+
+build: $(BUILD)/rtl/seqr_cosim.vvp
+
+# Compile the sequencer for d_cosim
+$(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv rtl/seqr.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s seqr_cosim -o $@ $^
+
+test: seqr-test script-test cosim-smoke
+
+# Run the self-checking sequencer testbench
+seqr-test:
+	mkdir -p $(BUILD)/tests
+	$(IVERILOG) -s seqr_tb -o $(BUILD)/tests/seqr_tb.vvp rtl/seqr.sv tests/seqr_tb.sv
+	vvp -n $(BUILD)/tests/seqr_tb.vvp
+
+# Run the measurement scripts on their known-answer inputs
+script-test:
+	tclsh tests/run_scripts.tcl
+
+# Rewrite the known-answer inputs from their generator
+cases:
+	tclsh tests/cases/make_cases.tcl
+
+# Run one line through the co-simulated sequencer. Plain ngspice does not
+# replace $ROOT, so a copy of the include file is made with the path
+# relative to the run folder.
+cosim-smoke: build
+	rm -rf $(BUILD)/cosim_smoke
+	mkdir -p $(BUILD)/cosim_smoke/rtl
+	sed 's|\$$ROOT|../..|g' rtl/seqr_cosim.spice > $(BUILD)/cosim_smoke/rtl/seqr_cosim.spice
+	cd $(BUILD)/cosim_smoke && timeout 300 ngspice -b ../../tests/cosim_smoke.sp > smoke.log 2>&1; \
+		status=$$?; grep -E ': (pass|FAIL)$$| passed, ' smoke.log; \
+		if [ $$status -ne 0 ]; then echo "cosim-smoke: ngspice exit status $$status, log in $(BUILD)/cosim_smoke/smoke.log"; fi; \
+		exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work, by reading and
+hand calculation against the specification, and a second review of the plan
+added four cases. Each finding below gives the case that failed, its
+severity, the fix that the design carries, and the run that covers it. A
+finding whose run is not built yet names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - A follower-connected PMOS pair cannot reach a 0.7 V sample at ss and
+       -20 C (|Vt| about 1.15 V, 1.71 V supply).
+     - Flip-around hold. Each hold capacitor closes around its op-amp, whose
+       inputs stay at ``vcm`` (0.25 V).
+     - ``chain`` and ``settle`` at ss_cold; the range run in
+       ``doc/buffer_runs.rst``
+   * - R2
+     - serious
+     - The gate charge that the waking input pair takes from a hold
+       capacitor differs between the reset and signal samples in a
+       follower.
+     - Both op-amp inputs sit at ``vcm``, so both kicks are equal and cancel
+       in the difference. The tail switch cuts every branch.
+     - the wake run in ``doc/buffer_runs.rst``; ``power`` (``off_ua``)
+   * - R3
+     - serious
+     - Noise of 460 to 490 uV at ff_hot from a 3 dB bandwidth used in place
+       of 1/(4 tau), a short sampling tau at the low resistor and MIM corner,
+       and the weak-inversion density at 85 C.
+     - CTIA tail of 300 nA, sampling tau of 0.8 us or more at every corner,
+       8 us sample windows, noise budgeted at ff_hot.
+     - ``noise`` at every corner, printing each term
+   * - R4
+     - serious
+     - A reset sample taken 6 us into the integration puts both samples
+       above 0.7 V, where an nfet sampling switch has almost no overdrive.
+     - ``shr`` closes during the reset and opens 3 us after its release,
+       transmission-gate sampling switches, 30 us integration in benches.
+     - ``chain`` prints ``vr_mv`` and ``vs_mv`` at every corner
+   * - R5
+     - serious
+     - A pixel far beyond full scale saturates before its reset sample and
+       reads dark.
+     - Anti-eclipse clamp on the reset branch while ``shr`` is closed.
+     - overload run, pending (``overload-run``)
+   * - R6
+     - serious
+     - If the pair powers down before its output switch opens, the Miller
+       capacitor kicks the bus at the sample instant.
+     - ``seldrv`` delays the falling edge of ``pre`` by about 5 ns.
+     - ``settle`` and ``glitch`` checks of the edge order; the 2 ns skew
+       run, pending (``skew-run``)
+   * - R7
+     - serious
+     - A weak-inversion input pair with 1 pF of Miller capacitance leaves
+       about 28 degrees at 10 pF.
+     - Inputs at ``vcm``, Cc of about 1.5 pF with a nulling resistor.
+     - ``stability`` at every corner from 1 to 10 pF; ``settle`` at ss_hot
+   * - R8
+     - serious
+     - A one-hot ``pre_sel`` powers the live pair down during its own
+       output-select.
+     - ``pre_sel`` is ``out_sel`` ORed with ``out_sel`` one cycle early.
+     - ``make test`` (sequencer test with windows (0, 1), (0, 64), (63, 1)
+       and (60, 8)); ``chain``
+   * - R9
+     - serious
+     - A class-AB bias that stacks two gate-source drops does not fit
+       1.71 V at ss and -20 C.
+     - Class-AB control with one gate-source drop per rail.
+     - ``power`` at tt; ``settle`` at ss_cold
+   * - R10
+     - serious
+     - Low-Vt inputs give an offset sigma of about 3.5 mV.
+     - Regular pfet_01v8 inputs of 40 um2 or more.
+     - ``offset`` (30 samples); the 200-sample run is pending
+       (``offset-200``)
+   * - R11
+     - minor
+     - A column source saturated only down to 0.1 V bends the dark end at
+       ss_cold.
+     - Column source saturated down to 0.06 V.
+     - ``inl`` at ss_cold; the crossing runs are pending (``crossings``)
+   * - R12
+     - minor
+     - Charging every mirror gate takes most of the 100 ns wake at ss_cold.
+     - Bias up within 40 ns.
+     - ``settle`` at ss_cold; the wake-time run is pending (``crossings``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - A pixel that saturated while other rows were read leaves part of its
+       clamped level on the reset capacitor, and a bench that starts every
+       pixel from reset cannot see the lag.
+     - The CTIA stays in reset with ``shr`` closed for 10 us before release.
+     - ``inl`` prints ``lag_mv`` for a pixel saturated before its line
+   * - S2
+     - serious
+     - All 64 columns of a bank sample onto one ``vcm``, whose source
+       impedance then sets a time constant of several microseconds.
+     - ``vcm`` is 0.5 mA in 500 ohm of poly resistor, under 600 ohm at every
+       corner, decoupled on a MIM capacitor.
+     - ``pixel_dc`` prints the output resistance; the bank load in the chain
+       bench is pending (``bank-load``)
+   * - S3
+     - serious
+     - The settling, glitch and stability rows bind on the extracted layout,
+       but a configuration of kind models judges only the schematic.
+     - A configuration of kind analog for ``colbuf`` with those rows at all
+       four corners comes with its layout.
+     - pending (``colbuf-layout``)
+   * - S4
+     - serious
+     - No bench runs the CTIA in low gain, so a gain switch that never
+       connects Cint2 passes every row.
+     - The chain bench runs at both settings of ``hg``, each against its own
+       total Cint.
+     - pending (``low-gain``)

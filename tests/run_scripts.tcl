@@ -1,0 +1,165 @@
+# Known-answer tests of the measurement scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+# Each case: name, script, and either the figures expected within 2 %
+# or the text that the refusal must contain
+set known {
+    settle_worst_up_busr settle {
+        error_up_busr_mv 1.2 error_up_buss_mv 0.6 error_down_busr_mv 0.9
+        error_down_buss_mv 0.3 error_mv 1.2 wake_ns 100
+    }
+    settle_worst_up_buss settle {
+        error_up_busr_mv 0.3 error_up_buss_mv 1.1 error_down_busr_mv 0.8
+        error_down_buss_mv 0.2 error_mv 1.1 wake_ns 100
+    }
+    settle_worst_down_busr settle {
+        error_up_busr_mv 0.4 error_up_buss_mv 0.2 error_down_busr_mv 1.6
+        error_down_buss_mv 0.9 error_mv 1.6 wake_ns 100
+    }
+    settle_worst_down_buss settle {
+        error_up_busr_mv 0.5 error_up_buss_mv 0.4 error_down_busr_mv 0.7
+        error_down_buss_mv 1.5 error_mv 1.5 wake_ns 100
+    }
+    glitch_kick_busr glitch {
+        diff_quiet_mv 100 diff_wake_mv 101.6417 shift_mv 1.641700
+    }
+    glitch_kick_buss glitch {
+        diff_quiet_mv 110 diff_wake_mv 109.5940 shift_mv 0.406006
+    }
+    inl_bow inl {
+        residual_00_mv 0.75 residual_07_mv -0.45 residual_15_mv 0.75 inl_pct 0.15
+    }
+    inl_worst_last inl {
+        residual_00_mv -0.196 residual_10_mv -0.468 residual_15_mv 0.896 inl_pct 0.1792
+    }
+    inl_worst_first inl {
+        residual_00_mv -0.896 residual_05_mv 0.468 residual_15_mv 0.196 inl_pct 0.1792
+    }
+}
+
+set refused {
+    settle_swapped_pre      settle "swapped edges"
+    settle_short_wake       settle "is not the"
+    settle_pre_falls_first  settle "pre falls"
+    settle_osel_stuck       settle "osel never switches"
+    settle_no_step          settle "no step"
+    settle_wrong_direction  settle "no step"
+    settle_missing_file     settle "cannot read"
+    settle_unparsed_line    settle "cannot parse"
+    settle_missing_column   settle "no column buss"
+    glitch_pre_never        glitch "pre_next never switches"
+    glitch_pre_early        glitch "outside the osel window"
+    glitch_quiet_wakes      glitch "rises in the quiet run"
+    glitch_missing_file     glitch "cannot read"
+    glitch_unparsed_line    glitch "cannot parse"
+    glitch_missing_column   glitch "no column buss"
+    inl_15_levels           inl    "at least 16"
+    inl_repeated_current    inl    "does not rise"
+    inl_missing_file        inl    "cannot read"
+    inl_unparsed_line       inl    "cannot parse"
+    inl_missing_column      inl    "no column vout"
+}
+
+# Run a script on a case folder, by argument or through SIGNOFF_DIR as
+# signoff does. Returns exit status, output and error text.
+proc run_script {script folder {through_environment 0}} {
+    global root
+    set command [list [info nameofexecutable] [file join $root scripts $script.tcl]]
+    if {$through_environment} {
+        set ::env(SIGNOFF_DIR) $folder
+    } else {
+        lappend command $folder
+    }
+    set status 0
+    set output ""
+    set errors ""
+    close [file tempfile error_file]
+    try {
+        set output [exec {*}$command 2> $error_file]
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        set output $message
+    } on error {message} {
+        set status -1
+    }
+    if {[file exists $error_file]} {
+        set channel [open $error_file r]
+        set errors [read $channel]
+        close $channel
+        file delete $error_file
+    }
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    return [list $status $output $errors]
+}
+
+proc figures {output} {
+    set found {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+set passed 0
+set failed 0
+
+proc report {name problems} {
+    global passed failed
+    if {[llength $problems] == 0} {
+        incr passed
+        puts "$name: pass"
+    } else {
+        incr failed
+        puts "$name: FAIL ([join $problems {; }])"
+    }
+}
+
+# Check the known answers
+foreach {name script expected} $known {
+    lassign [run_script $script [file join $cases $name]] status output errors
+    set problems {}
+    if {$status != 0} {
+        lappend problems "exit status $status: [string trim $errors]"
+    } else {
+        set found [figures $output]
+        dict for {figure value} $expected {
+            if {![dict exists $found $figure]} {
+                lappend problems "no $figure"
+            } elseif {abs([dict get $found $figure] - $value) > 0.02 * abs($value)} {
+                lappend problems "$figure = [dict get $found $figure], expected $value"
+            }
+        }
+    }
+    report $name $problems
+}
+
+# Check that signoff's way of passing the folder works
+lassign [run_script settle [file join $cases settle_worst_up_busr] 1] status output errors
+set problems {}
+if {$status != 0 || ![dict exists [figures $output] error_mv]} {
+    lappend problems "no figure with SIGNOFF_DIR: [string trim $errors]"
+}
+report "settle through SIGNOFF_DIR" $problems
+
+# Check the refusals
+foreach {name script reason} $refused {
+    lassign [run_script $script [file join $cases $name]] status output errors
+    set problems {}
+    if {$status == 0} {
+        lappend problems "exit status 0"
+    }
+    if {[string first $reason $errors] < 0} {
+        lappend problems "no '$reason' in: [string trim $errors]"
+    }
+    if {[dict size [figures $output]] > 0} {
+        lappend problems "printed a figure"
+    }
+    report $name $problems
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
