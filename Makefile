@@ -2,8 +2,11 @@
 
 BUILD := build
 IVERILOG := iverilog -g2012 -Wall
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+JOBS ?= 8
 
-.PHONY: build test seqr-test script-test cosim-smoke cases clean
+.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake pixel-dc
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
 
@@ -12,7 +15,38 @@ $(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv rtl/seqr.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s seqr_cosim -o $@ $^
 
-test: seqr-test script-test cosim-smoke
+# Run the own tests, then sign off every configuration
+test: check signoff
+
+check: seqr-test script-test cosim-smoke
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# Run the whole channel at typical
+chain: build
+	signoff sim signoff/ascolgate.toml chain --corner tt --samples 0
+
+# Run the whole channel at every corner
+corners: build
+	signoff sim signoff/ascolgate.toml chain --corner $(CORNERS) --samples 0 -j $(JOBS)
+
+# Run the channel and the offset bench with 30 fixed-seed mismatch samples
+mc: build
+	signoff sim signoff/ascolgate.toml chain offset --corner tt --samples 30 -j $(JOBS)
+
+# Record the buffer range and wake runs and the pixel levels
+range:
+	signoff sim benches/records.toml range --corner $(CORNERS) --samples 0 -j $(JOBS)
+
+wake:
+	signoff sim benches/records.toml wake --corner $(CORNERS) --samples 0 -j $(JOBS)
+
+pixel-dc:
+	signoff sim benches/records.toml pixel_dc --corner $(CORNERS) --samples 0 -j $(JOBS)
 
 # Run the self-checking sequencer testbench
 seqr-test:

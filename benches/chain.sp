@@ -3,6 +3,7 @@ ascolgate chain: two columns over the bus hand-over
 .include circuits/pixel.spice
 .include circuits/column.spice
 .include circuits/bus.spice
+.include circuits/bank.spice
 .include rtl/seqr_cosim.spice
 
 * column clock and line timing
@@ -79,6 +80,13 @@ rhg_b hg_b_src hg_b 100
 rlg lg_src lg 100
 rlg_b lg_b_src lg_b 100
 
+* rest of the bank, a dark row followed by a bright one
+* Their lines rise from 0.2 to 0.7 V in the microsecond before the signal
+* sample closes, so the bank's 62 signal branches charge through vcm.
+vrest rest_src 0 pwl(0 0.2 {tsclose-1u} 0.2 {tsclose} 0.7)
+rrest rest_src rest 1k
+xbank rest shr shr_b shr_e shs shs_b shs_e vcm vdd vss bank_load
+
 * four columns and the bus
 xcol_a det_a vref rst rst_b hg hg_b sel shr shr_b shr_e shs shs_b shs_e vcm
 + pre_a osel_a busr_near buss_near vbn_ctia vbn_col vbp vdd vss column
@@ -136,7 +144,7 @@ aselect [ d_pre_sel5 d_out_sel5 d_pre_sel6 d_out_sel6 d_pre_sel7 d_out_sel7 d_pr
 
 .control
 set num_threads=1
-save v(busr) v(buss) v(half) v(ideal_a) v(ideal_b) v(ideal_c) v(ideal_d)
+save v(busr) v(buss) v(half) v(vcm) v(shs_e) v(ideal_a) v(ideal_b) v(ideal_c) v(ideal_d)
 + v(xcol_a.osel) v(xcol_b.osel) v(xcol_c.osel) v(xcol_d.osel)
 run
 
@@ -184,6 +192,12 @@ meas tran vr_d find v(busr) at=t_d
 meas tran vs_d find v(buss) at=t_d
 let out_d = vs_d - vr_d
 let ideal_d = v(ideal_d)[0]
+
+* Find how far the bank's signal sample moved vcm when the sample opened
+meas tran vcm_closing find v(vcm) when v(shs_e)=v(half) rise=1
+meas tran vcm_opening find v(vcm) when v(shs_e)=v(half) fall=1
+let vcm_shift_uv = 1e6 * (vcm_opening - vcm_closing)
+echo "vcm_shift_uv = $&vcm_shift_uv"
 
 * Compare with the charge over Cint, at both gains
 let gain_error_high_pct = 100 * abs(out_a / ideal_a - 1)

@@ -3,6 +3,7 @@ ascolgate linearity: one column at 16 photocurrent levels
 .include circuits/pixel.spice
 .include circuits/column.spice
 .include circuits/bus.spice
+.include circuits/bank.spice
 
 * line timing, as in the chain bench, after a pre-phase
 .param fcol = 5e6
@@ -76,6 +77,14 @@ vpre_in pre_src 0 pwl(0 0 {tscan} 0 {tscan+edge} {vdd} {tscan+2*thalf} {vdd} {ts
 vosel_in osel_src 0 pwl(0 0 {tscan+thalf} 0 {tscan+thalf+edge} {vdd} {tscan+2*thalf} {vdd} {tscan+2*thalf+edge} 0)
 rpre_in pre_src pre_in 100
 rosel_in osel_src osel_in 100
+
+* rest of the bank under the same flat field
+* Their lines ramp with the live one, about 0.5 V at full scale, so the load
+* that the bank puts on vcm follows the level.
+.param ifull = {0.5*50f/tint}
+vrest rest_src 0 pwl(0 0.2 {tropen} 0.2 {tsopen} {0.2 + 0.5*iph/ifull})
+rrest rest_src rest 1k
+xbank rest shr shr_b shr_e shs shs_b shs_e vcm vdd vss bank_load
 
 * column and bus
 xcol det vref rst rst_b hg hg_b sel shr shr_b shr_e shs shs_b shs_e vcm

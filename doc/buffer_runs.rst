@@ -11,14 +11,14 @@ design review.
 
 Every deck is a plain ngspice deck in ``benches/`` and is run by
 ``signoff sim`` from the project's root. The range and wake decks are not
-listed in ``signoff/ascolgate.toml``. The tables on this page were made with
-a configuration ``CONFIG`` that includes ``signoff/ascolgate.limits.toml``,
-uses the same cells and lists ``settle``, ``glitch``, ``range`` and ``wake``
-as benches (``deck = "benches/range.sp"`` and so on):
+rows of the specification, so they are listed in ``benches/records.toml``
+and not in ``signoff/ascolgate.toml``, and CI does not run them. You run
+them with ``make range`` and ``make wake``, which call:
 
 .. code-block:: sh
 
-   signoff sim CONFIG range wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2
+   signoff sim benches/records.toml range --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+   signoff sim benches/records.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0
 
 All results below are from the schematic, with the kit's corners as
 ``signoff/ascolgate.limits.toml`` defines them.
@@ -121,7 +121,7 @@ makes ``pre`` late. You run both skews with:
 
 .. code-block:: sh
 
-   signoff sim CONFIG settle glitch --samples 0 -j 2 --at skew=-2e-9,2e-9
+   signoff sim signoff/ascolgate.toml settle glitch --samples 0 --at skew=-2e-9,2e-9
 
 .. list-table::
    :header-rows: 1

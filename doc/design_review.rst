@@ -61,8 +61,8 @@ First review
      - If the pair powers down before its output switch opens, the Miller
        capacitor kicks the bus at the sample instant.
      - ``seldrv`` delays the falling edge of ``pre`` by about 5 ns.
-     - ``settle`` and ``glitch`` checks of the edge order; the 2 ns skew
-       run, pending (``skew-run``)
+     - ``settle`` and ``glitch``, whose scripts refuse a wrong edge order;
+       the 2 ns skew run in ``doc/buffer_runs.rst``
    * - R7
      - serious
      - A weak-inversion input pair with 1 pF of Miller capacitance leaves
@@ -125,8 +125,9 @@ Second review
        impedance then sets a time constant of several microseconds.
      - ``vcm`` is 0.5 mA in 500 ohm of poly resistor, under 600 ohm at every
        corner, decoupled on a MIM capacitor.
-     - ``pixel_dc`` prints the output resistance; the bank load in the chain
-       bench is pending (``bank-load``)
+     - ``chain`` and ``inl`` load ``vcm`` with the 62 other columns' hold
+       branches (``circuits/bank.spice``); ``chain`` prints ``vcm_shift_uv``
+       for a dark row followed by a bright one
    * - S3
      - serious
      - The settling, glitch and stability rows bind on the extracted layout,
@@ -138,6 +139,36 @@ Second review
      - serious
      - No bench runs the CTIA in low gain, so a gain switch that never
        connects Cint2 passes every row.
-     - The chain bench runs at both settings of ``hg``, each against its own
-       total Cint.
-     - pending (``low-gain``)
+     - The chain bench reads two columns at each setting of ``hg``, each
+       against its own total Cint, and reports the larger gain error.
+     - ``chain`` (``gain_error_pct``, ``gain_error_low_pct``)
+
+Changes to the plan
+-------------------
+
+Three changes to the plan's ports came out of the first cut. Each is forced
+by a failure in ``doc/failures.rst``. They have not yet had a review by
+reviewers outside the design, and ``signoff/pending`` says so
+(``plan-changes-review``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Change
+     - Reason
+   * - ``pixsf``
+     - Ports ``in col sel vdd vss``. The row-select switch sits between the
+       follower's source and the line, in the substrate.
+     - A drain-side switch leaves every deselected follower on the line
+       (about 19 pF), and a switch in the follower's well forward-biases
+       into the line.
+   * - ``dsh``
+     - Ports ``col shr shr_b shr_e shs shs_b shs_e vcm clamp outr inr outs
+       ins vdd vss``.
+     - The transmission-gate sampling switches need an n-well tie.
+   * - ``column``
+     - ``dsh``'s ``clamp`` is tied to ``vbp``, which biases the clamp's
+       comparator, and the column has no ``clamp`` port.
+     - The clamp is a comparator with a 1 uA tail, not a diode to a level.

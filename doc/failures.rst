@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while the channel was designed, with its cause
+and the fix that the design now carries. Figures are from the schematic.
+
+Column line loaded by every deselected follower
+-----------------------------------------------
+
+The first pixel follower had its row-select switch on the drain side, so
+every deselected pixel left its follower source and its isolated p-well on
+the column line. 511 of them came to about 19 pF, which the 2 uA column
+source cannot slew within a sample window. Moving the switch into the
+follower's own p-well made a deselected follower pull that well up to one
+threshold below its gate and forward-bias the switch's drain junction into
+the line (37 to 134 uA for a saturated pixel on a 0.13 V line). The select
+switch now sits between the follower's source and the line, in the
+substrate with its body on ``vss``, so ``pixsf`` has a ``vss`` port and a
+deselected pixel adds only one drain junction (about 4 to 5 fF) to the line.
+
+Kit diode used as a lumped well load
+------------------------------------
+
+A ``pw2dn`` diode with the area of 511 p-wells, added to the column as the
+wells' load, pulled the line to -0.32 V at the operating point and stopped
+the INL bench with a time step too small. It was removed together with the
+drain-side select switch that needed it.
+
+Co-simulation held the time step at picoseconds
+-----------------------------------------------
+
+With all 130 sequencer outputs bridged to analog nodes, the chain's time step
+fell to about 1 ps and one line did not finish in an hour. An unconnected
+sequencer input node made it worse. Only the selects that a bench uses are
+bridged now, and every sequencer input is tied, so one line of four columns
+takes about a minute.
+
+Co-simulation lost on a reset of the simulator
+----------------------------------------------
+
+Running the chain twice in one deck (``alterparam`` and ``reset``, for high
+and low gain) restarted the co-simulated sequencer with no ports, and the
+second pass had no selects. The chain bench reads four columns in one line
+instead, two at each gain.
+
+Hold capacitor switches without an n-well tie
+---------------------------------------------
+
+The hold block had no ``vdd`` port, so its sampling switches could not be
+transmission gates without forward-biasing a pfet's well. ``dsh`` now has a
+``vdd`` port and transmission-gate sampling switches.
+
+Soft anti-eclipse clamp
+-----------------------
+
+A long nfet diode from the reset plate held a 0.7 V column at 0.63 to
+0.67 V, above the intended 0.5 V, and leaked at normal levels. The clamp is
+now a small comparator, enabled by ``shr`` and biased from ``vbp``, that
+sinks current once the reset plate rises more than about 0.2 V above
+``vcm`` (0.39 to 0.50 V over the corners).
+
+Buffer noise over budget
+------------------------
+
+The first buffer pair gave 255 to 301 uV of differential output noise
+(130 uV budget), and the channel's total reached 462 uV at ff_hot against
+the specification's 450 uV. The noise was white, from the nfet mirror loads
+and the tenfold copy into the pull-up control. Longer loads (8/4 um), a
+60 uA tail and a 2.45 pF Miller capacitor brought the pair to 197 uV and the
+total to 398 to 402 uV at ff_hot. The pair is still above its own budget.
+
+Inverting input driven below ground at output-select
+----------------------------------------------------
+
+At ss_cold the first buffer pair let ``inr`` and ``ins`` fall to -0.44 to
+-0.55 V when the bus was connected, where the ``vcm`` switch's junction
+conducts. The reworked pair (larger tail and Miller capacitor) keeps them at
+-0.19 V or above between wake and the sample instant at every corner.
+
+Tiny figures refused as unit slips
+----------------------------------
+
+``off_ua`` (0.0003) and ``shift_mv`` (0.003) were refused as figures that
+seem to lack their unit's prefix. Both benches list them as printed as they
+are.
