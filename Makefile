@@ -4,9 +4,10 @@ BUILD := build
 IVERILOG := iverilog -g2012 -Wall
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
+CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high
 JOBS ?= 8
 
-.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake pixel-dc
+.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake pixel-dc overload crossings
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
 
@@ -47,6 +48,13 @@ wake:
 
 pixel-dc:
 	signoff sim benches/records.toml pixel_dc --corner $(CORNERS) --samples 0 -j $(JOBS)
+
+# Record the overload run and each block's shortest bench at the crossing corners
+overload:
+	signoff sim benches/records.toml overload --corner $(CORNERS),ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j $(JOBS)
+
+crossings:
+	signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # Run the self-checking sequencer testbench
 seqr-test:

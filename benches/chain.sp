@@ -1,4 +1,4 @@
-ascolgate chain: two columns over the bus hand-over
+ascolgate chain: four columns over the bus hand-over
 
 .include circuits/pixel.spice
 .include circuits/column.spice

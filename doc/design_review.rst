@@ -55,7 +55,8 @@ First review
      - A pixel far beyond full scale saturates before its reset sample and
        reads dark.
      - Anti-eclipse clamp on the reset branch while ``shr`` is closed.
-     - overload run, pending (``overload-run``)
+     - the overload run in ``doc/records.rst``, which misses at five
+       corners and is pending (``overload-run``)
    * - R6
      - serious
      - If the pair powers down before its output switch opens, the Miller
@@ -93,7 +94,8 @@ First review
      - A column source saturated only down to 0.1 V bends the dark end at
        ss_cold.
      - Column source saturated down to 0.06 V.
-     - ``inl`` at ss_cold; the crossing runs are pending (``crossings``)
+     - ``inl`` at ss_cold; the column source is not saturated down to
+       0.06 V, which is pending (``colsrc-saturation``)
    * - R12
      - minor
      - Charging every mirror gate takes most of the 100 ns wake at ss_cold.

@@ -1,0 +1,369 @@
+Overload and crossing-corner runs
+=================================
+
+The corners of CI pair slow devices with a low supply and fast devices with
+a high supply, and they move the poly resistors and MIM capacitors with the
+devices. The runs on this page go further. The overload run drives one pixel
+far beyond full scale through the whole column, which tests the anti-eclipse
+clamp on the reset branch of the double sample-and-hold (finding R5 of the
+design review). The crossing runs take the shortest bench of each block to
+the other combinations that the specification's supply and temperature
+ranges allow.
+
+Both are listed in ``benches/records.toml`` and not in
+``signoff/ascolgate.toml``, so CI does not run them. All figures on this page
+are from the schematic and come from ``signoff sim`` with ``--samples 0``,
+which is one nominal sample.
+
+Corners
+-------
+
+``ss_cold``, ``ss_hot``, ``ff_hot`` and ``tt`` are the corners of the
+specification's limits. The other four are defined in
+``benches/records.toml``. Fast devices take low passives, as in ``ff_hot``,
+except in the passives crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and MIM
+     - Crossing
+   * - ``ss_cold``
+     - ss
+     - 1.71
+     - -20
+     - high
+     - slow and cold
+   * - ``ff_hot_low``
+     - ff
+     - 1.71
+     - 85
+     - low
+     - fast and hot at low supply
+   * - ``ff_cold``
+     - ff
+     - 1.89
+     - -20
+     - low
+     - fast and cold at high supply
+   * - ``ss_hot_passives_low``
+     - ss
+     - 1.71
+     - 85
+     - low
+     - passives against devices
+   * - ``ff_cold_passives_high``
+     - ff
+     - 1.89
+     - -20
+     - high
+     - passives against devices
+
+Overload run
+------------
+
+``benches/overload.sp`` is the linearity deck with four photocurrents: 1, 10,
+100 and 1000 times full scale, where full scale is 0.5 V on 50 fF in the
+30 us integration (0.833 nA). The column, bias, bus and bank load are those
+of the linearity deck. The detector is lit 10 us before the reset releases,
+so at 100 and 1000 times full scale the amplifier saturates before the reset
+sample. The other columns of the bank ramp with the live one and stop at
+1.0 V, about the level of a saturated column line.
+
+The deck prints the differential output at the sample instant for each level
+(``out_1x_mv`` to ``out_1000x_mv``) and the smallest of the four
+(``overload_min_mv``). A level passes when it reads at least the 1x output
+less 2 mV, which is printed as ``overload_floor_mv``. This is the review's
+"full scale less 2 mV" taken against the channel's own 1x reading, so that
+the gain error of the corner does not count. ``overload_monotonic`` is 1 when
+no level reads more than 2 mV below the level before it, and
+``overload_pass`` is 1 when both parts hold. The run log also gives the
+amplifier output, the column line and the hold plates at both samples.
+
+You run it with ``make overload``, which calls:
+
+.. code-block:: sh
+
+   signoff sim benches/records.toml overload --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
+
+The table was made with ``JOBS=2``. Outputs are in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1x
+     - 10x
+     - 100x
+     - 1000x
+     - Floor
+     - Monotonic
+     - Pass
+   * - tt
+     - 483.63
+     - 541.30
+     - 588.88
+     - 603.74
+     - 481.63
+     - 1
+     - 1
+   * - ss_cold
+     - 418.53
+     - 517.04
+     - 488.85
+     - 669.88
+     - 416.53
+     - 0
+     - 0
+   * - ss_hot
+     - 415.96
+     - 514.78
+     - 442.85
+     - 509.01
+     - 413.96
+     - 0
+     - 0
+   * - ff_hot
+     - 563.41
+     - 696.60
+     - 690.56
+     - 689.63
+     - 561.41
+     - 0
+     - 0
+   * - ff_hot_low
+     - 558.87
+     - 584.19
+     - 583.42
+     - 583.90
+     - 556.87
+     - 1
+     - 1
+   * - ff_cold
+     - 563.65
+     - 746.50
+     - 747.71
+     - 746.99
+     - 561.65
+     - 1
+     - 1
+   * - ss_hot_passives_low
+     - 556.40
+     - 491.37
+     - 501.93
+     - 508.27
+     - 554.40
+     - 0
+     - 0
+   * - ff_cold_passives_high
+     - 419.88
+     - 721.82
+     - 690.27
+     - 626.47
+     - 417.88
+     - 0
+     - 0
+
+No overloaded pixel reads dark. The lowest overloaded output is 442.85 mV
+(ss_hot, 100x). The review's rule is met at tt, ff_hot_low and ff_cold and
+missed at the five other corners, including both corners that the review
+names (ss_cold and ff_hot).
+
+From 10 times full scale on, the signal sample is saturated and equal at
+every level (0.87 V on the column line at ss_cold, 1.19 V at ff_hot), so the
+output moves only with the reset sample. At 10 times full scale the reset
+plate is still below the clamp at the reset sample, and at 100 times the
+clamp holds it higher, so the output falls:
+
+* ss_cold falls by 28.19 mV from 10x to 100x (reset plate 0.362 V, then
+  0.389 V).
+* ss_hot falls by 71.93 mV from 10x to 100x (0.429 V, then 0.499 V).
+* ff_hot falls by 6.04 mV from 10x to 100x (0.473 V, then 0.479 V).
+* ff_cold_passives_high falls by 31.55 mV from 10x to 100x and by 63.80 mV
+  from 100x to 1000x (0.403, 0.434 and 0.502 V).
+
+At ss_hot_passives_low every overloaded level reads below the 1x output. The
+low MIM capacitance gives 556.40 mV at 1x, but the saturated column line only
+reaches 0.946 V at 1.71 V while the clamp holds the reset plate at 0.44 to
+0.46 V. The 10x output is 65.03 mV under the 1x output.
+
+At 1000 times full scale (833 nA) the amplifier has not reached its rail at
+the reset sample, 3 us after the release (1.30 V at ss_cold, 1.63 V at
+ss_hot). A probe of the ss_cold case showed the cause. The photocurrent
+exceeds what the CTIA output can deliver through the closed reset switch, so
+the amplifier input and output sat near -0.55 V through the reset. The reset
+sample then stays below the clamp (vr of 0.147 V on the bus), and the output
+reads bright for that reason. Note that the detector in the deck is a current
+source with no forward diode, so this case depends on the bench.
+
+Crossing runs
+-------------
+
+Each block's shortest bench is run once at every crossing. Each figure is
+held to the specification's limit for its row or, where the specification
+has no row, to the level that the plan gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Block
+     - Figure and limit
+   * - ``settle``
+     - ``colbuf``, ``seldrv``, ``dsh``
+     - ``error_mv`` at most 2 (the specification's settling limit)
+   * - ``stability``
+     - ``colbuf``
+     - ``pm_deg`` at least 55 for 1 to 10 pF
+   * - ``ctia_loop``
+     - ``ctia``
+     - ``pm_deg`` at least 55
+   * - ``offset``
+     - ``dsh``, ``colbuf``
+     - ``diff_mv`` of one nominal sample, which shows only a systematic
+       offset, because the 4 mV limit is a sigma over mismatch
+   * - ``pixel_dc``
+     - ``pixsf``, ``colsrc``, ``bias``, ``ctia``
+     - column levels inside 0.13 to 0.85 V, ``vcm`` source at most about
+       1 kohm
+
+You run them with ``make crossings``, which calls:
+
+.. code-block:: sh
+
+   signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
+
+The tables were made with ``JOBS=2``. The settling deck also runs the 10 MHz
+stretch row at each corner, because ``benches/records.toml`` includes the
+limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``settle.error_mv``
+     - ``stability.pm_deg`` (worst, 10 pF)
+     - ``ctia_loop.pm_deg``
+     - ``offset.diff_mv``
+     - ``settle.error_mv`` at 10 MHz (stretch)
+   * - ss_cold
+     - 0.61
+     - 85.70
+     - 65.94
+     - -0.001
+     - 127.62
+   * - ff_hot_low
+     - 0.59
+     - 74.88
+     - 64.86
+     - -0.017
+     - 23.23
+   * - ff_cold
+     - no value
+     - 74.50
+     - 65.08
+     - 137.43
+     - no value
+   * - ss_hot_passives_low
+     - 0.53
+     - 75.97
+     - 64.29
+     - -0.013
+     - 37.57
+   * - ff_cold_passives_high
+     - 0.57
+     - 83.24
+     - 67.02
+     - -0.021
+     - 84.02
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``reset_col_v``
+     - ``col_at_125_v``
+     - ``vcm_v``
+     - ``vcm_rout_ohm``
+     - ``ctia_tail_na``
+     - ``column_source_ua``
+     - ``ctia_gain_db``
+   * - ss_cold
+     - 0.151
+     - 0.646
+     - 0.273
+     - 551
+     - 272
+     - 1.90
+     - 46.98
+   * - ff_hot_low
+     - 0.270
+     - 0.763
+     - 0.218
+     - 437
+     - 359
+     - 1.96
+     - 46.82
+   * - ff_cold
+     - 0.186
+     - 0.680
+     - 0.203
+     - 417
+     - 331
+     - 1.92
+     - 47.13
+   * - ss_hot_passives_low
+     - 0.236
+     - 0.729
+     - 0.225
+     - 435
+     - 309
+     - 1.95
+     - 46.81
+   * - ff_cold_passives_high
+     - 0.186
+     - 0.680
+     - 0.269
+     - 553
+     - 331
+     - 1.92
+     - 47.13
+
+Stability of both amplifiers, settling and the column levels hold at every
+crossing where they were measured. The column line spans 0.151 to 0.763 V,
+and with the 0.05 V of the reset-sample delay it stays inside 0.13 to
+0.85 V. ``vcm`` follows the poly resistor, from 0.203 V with low passives to
+0.273 V with high passives. The CTIA gain is 46.8 to 47.1 dB, under the
+plan's 50 dB target, as it is at the four corners of CI (46.8 to 47.2 dB).
+The linearity row is what binds it.
+
+The ff_cold crossing fails. The settling script gave no value, because the
+live reset line settled at 0.463 V, a step of 336.9 mV where the script
+needs at least 400 mV. The signal line, which holds the same 0.7 V level in
+the other case, settled at 0.623 V. The offset deck read 137.43 mV, with
+``busr`` at 0.228 V and ``buss`` at 0.366 V for a 0.45 V column.
+
+Both decks switch a clamp off by tying its pin to ``vdd``. With the clamp's
+tail cut that way and ``shr`` closed, its sink gate is held down only by the
+weak pull-down whose gate is on ``vcm``. At ff_cold ``vcm`` is 0.203 V, and
+in the offset deck the sink gate floated to 0.63 to 0.66 V, so the sink drew
+current from the reset plate while it tracked and left it 134 mV below the
+column. In a copy of the offset deck at ff_cold with a 0.3 V column, the
+reset branch tracked to within 0.03 mV of the signal branch with the clamp
+pin on ``vbp`` and read 64.78 mV low with it on ``vdd``.
+``ff_cold_passives_high`` has the same devices, supply and temperature with
+``vcm`` at 0.269 V, and it shows no fault. The column ties the clamp pin to
+``vbp``, so the fault concerns the decks that tie the clamp off (settle,
+offset, and the range deck, which was not run at the crossings) and any use
+of ``dsh`` with its clamp pin at ``vdd``.
+
+Not run at the crossings
+------------------------
+
+The glitch, noise, linearity, chain, power, range and wake decks were not run
+at the crossings, and no mismatch samples were taken there. The bias-up time
+of the wake (finding R12) is not measured by any of these runs.

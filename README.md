@@ -49,6 +49,7 @@ that every failing item is listed in `signoff/pending`.
 | `make corners` | the chain at every corner |
 | `make mc` | the chain and the offset bench with 30 fixed-seed mismatch samples at typical |
 | `make range`, `make wake`, `make pixel-dc` | records outside CI, see `doc/buffer_runs.rst` |
+| `make overload`, `make crossings` | records outside CI, see `doc/records.rst` |
 | `make build` | compiles the sequencer for d_cosim |
 
 `make test` is the test command that CI runs (`.ci/run`).
@@ -63,7 +64,7 @@ that every failing item is listed in `signoff/pending`.
 | `scripts/` | the settling, glitch and INL measurements, run after their decks |
 | `tests/` | the sequencer test, the scripts' known-answer tests and their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, buffer runs |
+| `doc/` | design review, design failures, buffer runs, records outside CI |
 
 ## Open items
 
