@@ -144,7 +144,7 @@ aselect [ d_pre_sel5 d_out_sel5 d_pre_sel6 d_out_sel6 d_pre_sel7 d_out_sel7 d_pr
 
 .control
 set num_threads=1
-save v(busr) v(buss) v(half) v(vcm) v(shs_e) v(ideal_a) v(ideal_b) v(ideal_c) v(ideal_d)
+save v(busr) v(buss) v(half) v(vcm) v(shr_e) v(shs_e) v(ideal_a) v(ideal_b) v(ideal_c) v(ideal_d)
 + v(xcol_a.osel) v(xcol_b.osel) v(xcol_c.osel) v(xcol_d.osel)
 run
 
@@ -193,10 +193,10 @@ meas tran vs_d find v(buss) at=t_d
 let out_d = vs_d - vr_d
 let ideal_d = v(ideal_d)[0]
 
-* Find how far the bank's signal sample moved vcm when the sample opened
-meas tran vcm_closing find v(vcm) when v(shs_e)=v(half) rise=1
-meas tran vcm_opening find v(vcm) when v(shs_e)=v(half) fall=1
-let vcm_shift_uv = 1e6 * (vcm_opening - vcm_closing)
+* Compare vcm where the two samples open, which adds straight to the output
+meas tran vcm_reset find v(vcm) when v(shr_e)=v(half) fall=1
+meas tran vcm_signal find v(vcm) when v(shs_e)=v(half) fall=1
+let vcm_shift_uv = 1e6 * (vcm_signal - vcm_reset)
 echo "vcm_shift_uv = $&vcm_shift_uv"
 
 * Compare with the charge over Cint, at both gains

@@ -24,7 +24,7 @@ iref vdd iref dc 10u
 rref vdd iref 100meg
 xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
 
-* sample phases, shared by both columns
+* sample phases, shared by every column
 * Both samples are taken at the operating point from the first level; the
 * signal branch then tracks the second level for 6 us, about 6 time constants.
 vshr shr_src 0 pwl(0 {vdd} 0.4u {vdd} {0.4u+2n} 0)
@@ -41,8 +41,8 @@ rshsb shsb_src shs_b 1k
 rshse shse_src shs_e 1k
 
 * anti-eclipse clamps
-* A working clamp keeps every reset sample below about 0.45 V, so the one column
-* that must hold 0.7 V on its reset branch has its clamp tied off to vdd.
+* A working clamp keeps every reset sample below about 0.45 V, so the columns
+* that must hold 0.7 V on their reset branch have their clamps tied off to vdd.
 rclampl_on clampl vbp {1 + 1e12*up}
 rclampl_off clampl vdd {1 + 1e12*(1 - up)}
 rclampn_on clampn vbp {1 + 1e12*(1 - up)}
@@ -69,6 +69,19 @@ roseln oseln_src osel_inn 1k
 xholdn coln shr shr_b shr_e shs shs_b shs_e vcm clampn outrn inrn outsn insn vdd 0 dsh
 xdrivern pre_inn osel_inn pren pre_bn oseln osel_bn vdd 0 seldrv
 xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn oseln osel_bn vbp vdd 0 colbuf
+
+* following column: wakes during the live half-clock and takes the bus at the sample instant
+* It holds the levels that the bus came from, so any overlap of its output
+* switches with the live ones shows as an error at the sample instant.
+vcolf colf_src 0 pwl(0 {next_r} 0.5u {next_r} {0.5u+10n} {next_s})
+xrcolf colf_src colf 0 sky130_fd_pr__res_high_po_0p35 l=10
+vpref pref_src 0 pwl(0 0 {start+2*half+skew} 0 {start+2*half+skew+edge} {vdd} {start+4*half+hold+skew} {vdd} {start+4*half+hold+skew+edge} 0)
+voself oself_src 0 pwl(0 0 {start+3*half+hold} 0 {start+3*half+hold+edge} {vdd} {start+4*half+hold} {vdd} {start+4*half+hold+edge} 0)
+rpref pref_src pre_inf 1k
+roself oself_src osel_inf 1k
+xholdf colf shr shr_b shr_e shs shs_b shs_e vcm clampn outrf inrf outsf insf vdd 0 dsh
+xdriverf pre_inf osel_inf pref pre_bf oself osel_bf vdd 0 seldrv
+xbufferf inrf insf outrf outsf vcm busr buss pref pre_bf oself osel_bf vbp vdd 0 colbuf
 
 * bus lines with the next stage
 .include $ROOT/circuits/bus.spice

@@ -5,9 +5,9 @@ Each hold capacitor of the double sample-and-hold closes around its own
 buffer when the pair wakes, so the op-amp inputs stay at ``vcm`` and the
 output returns to the sampled column level. The runs on this page check
 three properties of that loop that are not rows of the specification: the
-output range, the held difference across the wake, and the hand-over with
-skew between ``pre`` and ``osel``. They answer findings R1, R2 and R6 of the
-design review.
+output range, the held difference across the wake, and the hand-over to the
+next column with skew between ``pre`` and ``osel``. They answer findings R1,
+R2 and R6 of the design review.
 
 Every deck is a plain ngspice deck in ``benches/`` and is run by
 ``signoff sim`` from the project's root. The range and wake decks are not
@@ -53,27 +53,27 @@ taken out is the spread.
      - -65.1
      - -65.0
      - 65.6
-     - 0.61
+     - 0.63
    * - ss_cold
      - -61.2
-     - -59.5
+     - -59.3
      - 61.6
-     - 2.12
+     - 2.51
    * - ss_hot
-     - -54.5
      - -54.4
-     - 55.9
-     - 1.56
+     - -54.0
+     - 56.0
+     - 1.96
    * - ff_hot
      - -68.7
      - -69.3
      - 70.2
-     - 1.47
+     - 1.53
 
-The two buffers agree within 0.13 mV at every level and corner. The spread
-comes from the ends of the range: at ss_cold the error rises by 1.4 mV from
-0.77 to 0.85 V, and at ss_hot and ff_hot it rises by 1.4 mV from 0.21 to
-0.13 V.
+The two buffers agree within 0.17 mV at every level and corner. The spread
+comes from the ends of the range: at ss_cold the error rises by 1.7 to 1.9 mV
+from 0.77 to 0.85 V, and at ss_hot and ff_hot it rises by 1.4 to 1.6 mV from
+0.21 to 0.13 V.
 
 Held difference across the wake
 -------------------------------
@@ -93,27 +93,40 @@ worst change is printed as ``wake_shift_mv``.
      - Change at vs = 0.7 V (mV)
      - ``wake_shift_mv``
    * - tt
-     - 0.02
-     - 0.42
-     - 0.42
+     - 0.03
+     - 0.43
+     - 0.43
    * - ss_cold
      - 0.08
-     - 0.47
-     - 0.47
+     - 0.51
+     - 0.51
    * - ss_hot
-     - 0.07
-     - 0.53
-     - 0.53
+     - 0.09
+     - 0.63
+     - 0.63
    * - ff_hot
      - -0.07
      - 0.44
      - 0.44
 
 The change grows with the difference, by about 0.1 % of it, and stays below
-0.6 mV at every corner.
+0.7 mV at every corner.
 
-Skew between pre and osel
--------------------------
+Hand-over and skew
+------------------
+
+The next column's ``osel`` rises on the same clock edge at which the live
+``osel`` falls. If the two output switches overlap, the bus moves toward the
+next column's levels before the sample instant, by a few percent of the
+difference, and two adjacent columns no longer stand in the ratio of their
+photocurrents. ``seldrv`` therefore delays the rising edge of ``osel`` by 2 to
+4 ns while its falling edge goes straight through, so the next switch is still
+open at the live sample instant. The rising edge of ``pre`` is delayed by the
+same amount, so the wake stays one half-clock.
+
+``benches/settle.sp`` contains a following column for this. It wakes during
+the live half-clock, takes the bus at the sample instant and holds the levels
+that the bus came from, so any overlap shows as a settling error.
 
 The settling and glitch decks take a parameter ``skew`` (default 0), which
 moves both edges of every ``pre`` source against ``osel``. A positive value
@@ -132,25 +145,25 @@ makes ``pre`` late. You run both skews with:
      - ``glitch.shift_mv``, -2 ns
      - ``glitch.shift_mv``, +2 ns
    * - tt
-     - 0.51
-     - 0.53
-     - 0.027
-     - 0.001
+     - 0.62
+     - 0.60
+     - 0.012
+     - 0.014
    * - ss_cold
-     - 0.59
-     - 0.64
-     - 0.016
-     - 0.058
+     - 1.10
+     - 1.28
+     - 0.066
+     - 0.267
    * - ss_hot
-     - 0.67
-     - 0.67
-     - 0.002
-     - 0.008
-   * - ff_hot
-     - 0.69
-     - 0.71
+     - 0.83
+     - 0.90
      - 0.001
-     - 0.002
+     - 0.022
+   * - ff_hot
+     - 0.74
+     - 0.75
+     - 0.010
+     - 0.004
 
 Both rows hold with 2 ns of skew either way. The delayed fall of ``pre`` in
 ``seldrv`` still opens the output switch before the pair powers down when

@@ -61,7 +61,9 @@ First review
      - serious
      - If the pair powers down before its output switch opens, the Miller
        capacitor kicks the bus at the sample instant.
-     - ``seldrv`` delays the falling edge of ``pre`` by about 5 ns.
+     - ``seldrv`` delays the falling edge of ``pre`` by about 5 ns, and the
+       rising edges of ``osel`` and ``pre`` by 2 to 4 ns, so two output
+       switches never conduct together at the hand-over.
      - ``settle`` and ``glitch``, whose scripts refuse a wrong edge order;
        the 2 ns skew run in ``doc/buffer_runs.rst``
    * - R7

@@ -43,6 +43,21 @@ and low gain) restarted the co-simulated sequencer with no ports, and the
 second pass had no selects. The chain bench reads four columns in one line
 instead, two at each gain.
 
+Output switches overlapping at the hand-over
+--------------------------------------------
+
+The chain read each column with an offset of about 5 mV toward the next
+column's levels, which put the ratio of two columns 3.7 to 4.7 % off against
+the specification's 3 %. The sequencer raises the next column's output
+select on the clock edge that drops the live one, and the driver's rising
+edge was faster than its falling edge, so the next output switch was at
+88 % of its gate swing at the live sample instant. ``seldrv`` now delays the
+rising edges of ``osel`` and ``pre`` by 2 to 4 ns, and the falling edge still
+comes straight from the sequencer. The settling bench gained a following
+column that takes the bus at the sample instant, so the overlap shows there
+too (34.6 mV before the fix, 0.62 mV after it, at tt). The chain's ratio
+error is now 0.03 to 0.54 %.
+
 Hold capacitor switches without an n-well tie
 ---------------------------------------------
 
