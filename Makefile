@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high
 JOBS ?= 8
 
-.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake pixel-dc overload crossings
+.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
 
@@ -45,6 +45,10 @@ range:
 
 wake:
 	signoff sim benches/records.toml wake --corner $(CORNERS) --samples 0 -j $(JOBS)
+
+# Record the bias-up time of the pair at wake, at every corner and crossing
+wake-time:
+	signoff sim benches/records.toml wake_time --corner $(CORNERS),ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j $(JOBS)
 
 pixel-dc:
 	signoff sim benches/records.toml pixel_dc --corner $(CORNERS) --samples 0 -j $(JOBS)

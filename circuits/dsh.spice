@@ -34,9 +34,20 @@ xmcs outr cgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 p
 xccl cgate outr sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * Miller capacitor, keeps the clamp loop from ringing
 xmcr cgate shr_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
-xmcl cgate vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
-* Weak pull-down, so the sink gate cannot float up on junction leakage while
-* the tail is cut.
+
+* reset branch: clamp tied off
+* A clamp pin at vdd cuts the tail, but the comparator still decides on its
+* leakage, and at ff and -20 C it lifts the sink gate to about 0.6 V. The pin's
+* level is therefore sensed, and a pin at vdd holds the sink gate at vss.
+xmsp sense clamp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+* the tail's size, holds sense high while the pin is on vbp
+xmsn1 sense clamp stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.25 as=0.25 pd=2 ps=2
+xmsn2 stack clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.25 as=0.25 pd=2 ps=2
+* Two at l = 10, because the ss models give a negative pclm at l = 20. On vbp
+* they draw 5 nA at typical and 0.11 uA at ff and 85 C.
+xmip off sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xmin off sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xmcl cgate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * signal branch: sampling resistor and switch
 xrs col as vss sky130_fd_pr__res_high_po_0p35 l=205

@@ -4,24 +4,27 @@ Buffer pair runs
 Each hold capacitor of the double sample-and-hold closes around its own
 buffer when the pair wakes, so the op-amp inputs stay at ``vcm`` and the
 output returns to the sampled column level. The runs on this page check
-three properties of that loop that are not rows of the specification: the
-output range, the held difference across the wake, and the hand-over to the
-next column with skew between ``pre`` and ``osel``. They answer findings R1,
-R2 and R6 of the design review.
+four properties of that loop that are not rows of the specification: the
+output range, the held difference across the wake, the time the pair takes
+to bias up at wake, and the hand-over to the next column with skew between
+``pre`` and ``osel``. They answer findings R1, R2, R12 and R6 of the design
+review.
 
 Every deck is a plain ngspice deck in ``benches/`` and is run by
 ``signoff sim`` from the project's root. The range and wake decks are not
 rows of the specification, so they are listed in ``benches/records.toml``
 and not in ``signoff/ascolgate.toml``, and CI does not run them. You run
-them with ``make range`` and ``make wake``, which call:
+them with ``make range``, ``make wake`` and ``make wake-time``, which call:
 
 .. code-block:: sh
 
    signoff sim benches/records.toml range --corner tt,ss_cold,ss_hot,ff_hot --samples 0
    signoff sim benches/records.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+   signoff sim benches/records.toml wake_time --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0
 
 All results below are from the schematic, with the kit's corners as
-``signoff/ascolgate.limits.toml`` defines them.
+``signoff/ascolgate.limits.toml`` defines them and the crossing corners as
+``benches/records.toml`` defines them.
 
 Output range
 ------------
@@ -111,6 +114,96 @@ worst change is printed as ``wake_shift_mv``.
 
 The change grows with the difference, by about 0.1 % of it, and stays below
 0.7 mV at every corner.
+
+Bias-up time at wake
+--------------------
+
+The wake budget of the plan allows 40 ns, out of the 100 ns wake half-clock,
+for the pair's bias to come up. ``benches/wake_time.sp`` holds a reset level of
+0.2 V and a signal level of 0.7 V, powers the pair from its own supply, and
+raises ``pre`` through ``seldrv`` for 1.2 us with ``osel`` low. The settled
+value of each current is its average from 0.9 to 1 us after the 50 % rise of
+``pre``. Each time is taken from that rise to the last upward crossing of
+90 % of the settled value, because the wake kicks the current past 90 % and
+back. The deck prints two times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Current
+   * - ``tail_up_ns``
+     - sum of the two tail devices (``xmtailr``, ``xmtails``), read from the
+       devices, so the deck needs the schematic netlist
+   * - ``bias_up_ns``
+     - whole supply current of the pair
+
+The runs were made with ``JOBS=2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``active_ua``
+     - Tails settled (uA)
+     - ``tail_up_ns``
+     - ``bias_up_ns``
+   * - tt
+     - 427.4
+     - 104.4
+     - 28.0
+     - 93.9
+   * - ss_cold
+     - 384.9
+     - 94.8
+     - 31.9
+     - 114.1
+   * - ss_hot
+     - 436.0
+     - 106.1
+     - 27.0
+     - 98.3
+   * - ff_hot
+     - 468.3
+     - 113.4
+     - 24.9
+     - 80.2
+   * - ff_hot_low
+     - 437.7
+     - 107.0
+     - 25.7
+     - 83.3
+   * - ff_cold
+     - 420.4
+     - 103.0
+     - 28.7
+     - 90.2
+   * - ss_hot_passives_low
+     - 440.9
+     - 107.3
+     - 26.9
+     - 86.9
+   * - ff_cold_passives_high
+     - 416.2
+     - 101.9
+     - 28.8
+     - 101.2
+
+The tails are up within 24.9 to 31.9 ns at every corner, inside the 40 ns
+budget. In probes of the reset buffer at tt and ss_cold, the switched branch
+charged the shared nfet gate within 5 ns of ``pre`` and the pfet mirror gate,
+which carries both tail gates, about 30 ns later.
+
+The whole supply current takes 80 to 114 ns, over the budget at every corner
+and over the half-clock at ss_cold and ff_cold_passives_high. The output
+stages only draw their quiescent current once the loop has recovered from the
+wake. In the same probes the tail node rose from ``vcm`` to 1.44 V (tt) and
+1.53 V (ss_cold), and the input devices coupled that step onto the inverting
+input. Both plates of the hold capacitor rose by about 0.45 V at tt and 0.6 V
+at ss_cold while the output stage was still off. The loop pulled them back,
+and the pull-up control came on only about 75 ns (tt) and 90 ns (ss_cold)
+after ``pre`` rose. The settling row still holds, because the output-select
+half-clock follows.
 
 Hand-over and skew
 ------------------

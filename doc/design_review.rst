@@ -102,7 +102,8 @@ First review
      - minor
      - Charging every mirror gate takes most of the 100 ns wake at ss_cold.
      - Bias up within 40 ns.
-     - ``settle`` at ss_cold; the wake-time run is pending (``crossings``)
+     - ``settle`` at ss_cold; the wake-time run in ``doc/buffer_runs.rst``
+       (``tail_up_ns``)
 
 Second review
 -------------

@@ -74,6 +74,19 @@ now a small comparator, enabled by ``shr`` and biased from ``vbp``, that
 sinks current once the reset plate rises more than about 0.2 V above
 ``vcm`` (0.39 to 0.50 V over the corners).
 
+Clamp tied off switching on leakage
+-----------------------------------
+
+The settling, offset and range benches tie the clamp pin to ``vdd`` to switch
+the clamp off, because their reset branch must hold levels up to 0.7 V. With
+its tail cut, the comparator still switched on picoamperes of leakage, and at
+ff, 1.89 V and -20 C it lifted the sink's gate to 0.63 to 0.66 V against a
+weak pull-down gated by ``vcm`` (0.2 V there). The sink then pulled the reset
+plate 134 mV low. ``dsh`` now senses the pin's level, and a pin at ``vdd``
+holds the sink gate at ``vss`` through a pull-down that the sense drives. The
+off-state error is within 1.3 uV at all eight corners of the records, and the
+working threshold moved by at most 0.16 mV.
+
 Buffer noise over budget
 ------------------------
 
@@ -90,7 +103,9 @@ Inverting input driven below ground at output-select
 At ss_cold the first buffer pair let ``inr`` and ``ins`` fall to -0.44 to
 -0.55 V when the bus was connected, where the ``vcm`` switch's junction
 conducts. The reworked pair (larger tail and Miller capacitor) keeps them at
--0.19 V or above between wake and the sample instant at every corner.
+-0.19 V or above between wake and the sample instant at the four corners of
+CI, and at -0.234 V or above at the crossing corners (lowest at ff and
+-20 C with 1.89 V).
 
 Tiny figures refused as unit slips
 ----------------------------------

@@ -90,7 +90,9 @@ You run it with ``make overload``, which calls:
 
    signoff sim benches/records.toml overload --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
 
-The table was made with ``JOBS=2``. Outputs are in mV.
+The table was made with ``JOBS=2``, before ``dsh`` gained the clamp-pin sense
+described under "Clamp tied off" below, and the run has not been repeated
+since. Outputs are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -251,35 +253,35 @@ limits.
      - ``offset.diff_mv``
      - ``settle.error_mv`` at 10 MHz (stretch)
    * - ss_cold
-     - 0.61
+     - 1.23
      - 85.70
      - 65.94
-     - -0.001
-     - 127.62
+     - -0.008
+     - 143.38
    * - ff_hot_low
-     - 0.59
+     - 0.66
      - 74.88
      - 64.86
-     - -0.017
-     - 23.23
+     - -0.023
+     - 34.02
    * - ff_cold
-     - no value
+     - 0.59
      - 74.50
      - 65.08
-     - 137.43
-     - no value
+     - -0.029
+     - 25.98
    * - ss_hot_passives_low
-     - 0.53
+     - 0.62
      - 75.97
      - 64.29
-     - -0.013
-     - 37.57
+     - -0.015
+     - 58.11
    * - ff_cold_passives_high
-     - 0.57
+     - 0.70
      - 83.24
      - 67.02
-     - -0.021
-     - 84.02
+     - -0.031
+     - 113.04
 
 .. list-table::
    :header-rows: 1
@@ -334,36 +336,106 @@ limits.
      - 47.13
 
 Stability of both amplifiers, settling and the column levels hold at every
-crossing where they were measured. The column line spans 0.151 to 0.763 V,
-and with the 0.05 V of the reset-sample delay it stays inside 0.13 to
-0.85 V. ``vcm`` follows the poly resistor, from 0.203 V with low passives to
-0.273 V with high passives. The CTIA gain is 46.8 to 47.1 dB, under the
-plan's 50 dB target, as it is at the four corners of CI (46.8 to 47.2 dB).
-The linearity row is what binds it.
+crossing. The worst settling error is 1.23 mV, on ``buss`` in the down case
+at ss_cold. These settling figures include the following column, which takes
+the bus at the sample instant, and the delayed rising edges of ``osel`` and
+``pre``. The 10 MHz stretch row is missed at every crossing. The lowest
+inverting input of the live pair between wake and sample instant
+(``input_min_v``) is -0.234 V at ff_cold and -0.169 to -0.190 V at the other
+crossings.
 
-The ff_cold crossing fails. The settling script gave no value, because the
-live reset line settled at 0.463 V, a step of 336.9 mV where the script
-needs at least 400 mV. The signal line, which holds the same 0.7 V level in
-the other case, settled at 0.623 V. The offset deck read 137.43 mV, with
-``busr`` at 0.228 V and ``buss`` at 0.366 V for a 0.45 V column.
+The column line spans 0.151 to 0.763 V, and with the 0.05 V of the
+reset-sample delay it stays inside 0.13 to 0.85 V. ``vcm`` follows the poly
+resistor, from 0.203 V with low passives to 0.273 V with high passives. The
+CTIA gain is 46.8 to 47.1 dB, under the plan's 50 dB target, as it is at the
+four corners of CI (46.8 to 47.2 dB). The linearity row is what binds it.
 
-Both decks switch a clamp off by tying its pin to ``vdd``. With the clamp's
-tail cut that way and ``shr`` closed, its sink gate is held down only by the
-weak pull-down whose gate is on ``vcm``. At ff_cold ``vcm`` is 0.203 V, and
-in the offset deck the sink gate floated to 0.63 to 0.66 V, so the sink drew
-current from the reset plate while it tracked and left it 134 mV below the
-column. In a copy of the offset deck at ff_cold with a 0.3 V column, the
-reset branch tracked to within 0.03 mV of the signal branch with the clamp
-pin on ``vbp`` and read 64.78 mV low with it on ``vdd``.
-``ff_cold_passives_high`` has the same devices, supply and temperature with
-``vcm`` at 0.269 V, and it shows no fault. The column ties the clamp pin to
-``vbp``, so the fault concerns the decks that tie the clamp off (settle,
-offset, and the range deck, which was not run at the crossings) and any use
-of ``dsh`` with its clamp pin at ``vdd``.
+Clamp tied off
+--------------
+
+The settling, offset and range decks hold 0.7 V or more on the reset branch,
+so they switch the anti-eclipse clamp off by tying its pin to ``vdd``. This
+cuts the comparator's tail, but the comparator still decides on its leakage.
+At ff_cold it lifted the sink gate to 0.63 to 0.66 V, which left the reset
+plate 134 mV below the column in the offset deck (137.43 mV offset) and gave
+the settling script a step of 336.9 mV where it needs 400 mV.
+
+``dsh`` now senses the level of the clamp pin. A pin at ``vdd`` holds the sink
+gate at ``vss``, and a pin on ``vbp`` leaves the comparator as it was. The
+sense branch draws 5 nA at typical and 0.11 uA at ff_hot while the pin is on
+``vbp``, and nothing while it is at ``vdd``.
+
+Both states were checked with a block deck of ``dsh`` and ``bias`` that is not
+kept in ``benches/``. The column is held through a 10 um poly resistor, and
+the reset plate is read after 9.7 us of tracking. The threshold is the plate
+level at which the plate falls 10 mV behind a column ramp of 3.25 mV/us with
+the pin on ``vbp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 0.3 V, pin at ``vdd`` (uV)
+     - Error at 0.7 V, pin at ``vdd`` (uV)
+     - Error at 0.85 V, pin at ``vdd`` (uV)
+     - Plate at 0.7 V, pin on ``vbp`` (V)
+     - Threshold (V)
+   * - tt
+     - 0.41
+     - 0.00
+     - -0.16
+     - 0.437
+     - 0.434
+   * - ss_cold
+     - 0.42
+     - -0.02
+     - -0.25
+     - 0.390
+     - 0.386
+   * - ss_hot
+     - -0.10
+     - -0.61
+     - -0.83
+     - 0.497
+     - 0.493
+   * - ff_hot
+     - -0.53
+     - -0.99
+     - -1.16
+     - 0.478
+     - 0.474
+   * - ff_hot_low
+     - -0.60
+     - -1.06
+     - -1.24
+     - 0.437
+     - 0.433
+   * - ff_cold
+     - 0.40
+     - 0.05
+     - -0.09
+     - 0.380
+     - 0.377
+   * - ss_hot_passives_low
+     - -0.08
+     - -0.46
+     - -0.64
+     - 0.443
+     - 0.439
+   * - ff_cold_passives_high
+     - 0.54
+     - 0.06
+     - -0.11
+     - 0.433
+     - 0.428
+
+Before the change the same deck read -65.67 mV at 0.3 V and -152.62 mV at
+0.7 V at ff_cold. The thresholds moved by at most 0.16 mV (ss_hot).
 
 Not run at the crossings
 ------------------------
 
 The glitch, noise, linearity, chain, power, range and wake decks were not run
 at the crossings, and no mismatch samples were taken there. The bias-up time
-of the wake (finding R12) is not measured by any of these runs.
+of the pair at wake (finding R12) is recorded at the crossings on the buffer
+pair page.
