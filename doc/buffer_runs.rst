@@ -24,7 +24,8 @@ them with ``make range``, ``make wake`` and ``make wake-time``, which call:
 
 All results below are from the schematic, with the kit's corners as
 ``signoff/ascolgate.limits.toml`` defines them and the crossing corners as
-``benches/records.toml`` defines them.
+``benches/records.toml`` defines them. The range, wake and skew tables were
+made at commit ``408e5d7``, and the bias-up table with the same circuits.
 
 Output range
 ------------
@@ -66,12 +67,12 @@ taken out is the spread.
      - -54.4
      - -54.0
      - 56.0
-     - 1.96
+     - 1.95
    * - ff_hot
      - -68.7
      - -69.3
      - 70.2
-     - 1.53
+     - 1.52
 
 The two buffers agree within 0.17 mV at every level and corner. The spread
 comes from the ends of the range: at ss_cold the error rises by 1.7 to 1.9 mV
@@ -96,21 +97,21 @@ worst change is printed as ``wake_shift_mv``.
      - Change at vs = 0.7 V (mV)
      - ``wake_shift_mv``
    * - tt
-     - 0.03
+     - 0.04
      - 0.43
      - 0.43
    * - ss_cold
-     - 0.08
-     - 0.51
-     - 0.51
+     - 0.06
+     - 0.50
+     - 0.50
    * - ss_hot
-     - 0.09
-     - 0.63
-     - 0.63
+     - 0.10
+     - 0.65
+     - 0.65
    * - ff_hot
      - -0.07
-     - 0.44
-     - 0.44
+     - 0.45
+     - 0.45
 
 The change grows with the difference, by about 0.1 % of it, and stays below
 0.7 mV at every corner.
@@ -238,25 +239,25 @@ makes ``pre`` late. You run both skews with:
      - ``glitch.shift_mv``, -2 ns
      - ``glitch.shift_mv``, +2 ns
    * - tt
-     - 0.62
+     - 0.61
      - 0.60
      - 0.012
      - 0.014
    * - ss_cold
-     - 1.10
-     - 1.28
-     - 0.066
-     - 0.267
+     - 1.11
+     - 1.27
+     - 0.057
+     - 0.243
    * - ss_hot
      - 0.83
-     - 0.90
-     - 0.001
-     - 0.022
+     - 0.91
+     - 0.009
+     - 0.018
    * - ff_hot
      - 0.74
      - 0.75
      - 0.010
-     - 0.004
+     - 0.003
 
 Both rows hold with 2 ns of skew either way. The delayed fall of ``pre`` in
 ``seldrv`` still opens the output switch before the pair powers down when

@@ -90,9 +90,9 @@ You run it with ``make overload``, which calls:
 
    signoff sim benches/records.toml overload --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
 
-The table was made with ``JOBS=2``, before ``dsh`` gained the clamp-pin sense
-described under "Clamp tied off" below, and the run has not been repeated
-since. Outputs are in mV.
+The table was made with ``JOBS=3`` at commit ``408e5d7``, after ``dsh``
+gained the clamp-pin sense described under "Clamp tied off" below. Outputs
+are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -106,71 +106,71 @@ since. Outputs are in mV.
      - Monotonic
      - Pass
    * - tt
-     - 483.63
+     - 483.64
      - 541.30
-     - 588.88
-     - 603.74
-     - 481.63
+     - 588.91
+     - 603.75
+     - 481.64
      - 1
      - 1
    * - ss_cold
-     - 418.53
-     - 517.04
-     - 488.85
-     - 669.88
-     - 416.53
+     - 418.54
+     - 517.52
+     - 489.33
+     - 670.35
+     - 416.54
      - 0
      - 0
    * - ss_hot
-     - 415.96
-     - 514.78
-     - 442.85
-     - 509.01
-     - 413.96
+     - 416.18
+     - 515.74
+     - 443.97
+     - 509.96
+     - 414.18
      - 0
      - 0
    * - ff_hot
-     - 563.41
-     - 696.60
-     - 690.56
-     - 689.63
-     - 561.41
+     - 563.48
+     - 697.40
+     - 691.34
+     - 690.43
+     - 561.48
      - 0
      - 0
    * - ff_hot_low
-     - 558.87
-     - 584.19
-     - 583.42
-     - 583.90
-     - 556.87
+     - 558.92
+     - 584.39
+     - 583.66
+     - 584.14
+     - 556.92
      - 1
      - 1
    * - ff_cold
-     - 563.65
-     - 746.50
-     - 747.71
-     - 746.99
-     - 561.65
+     - 563.66
+     - 746.53
+     - 747.74
+     - 747.02
+     - 561.66
      - 1
      - 1
    * - ss_hot_passives_low
-     - 556.40
-     - 491.37
-     - 501.93
-     - 508.27
-     - 554.40
+     - 556.43
+     - 491.53
+     - 502.12
+     - 508.46
+     - 554.43
      - 0
      - 0
    * - ff_cold_passives_high
      - 419.88
-     - 721.82
+     - 721.80
      - 690.27
-     - 626.47
+     - 626.46
      - 417.88
      - 0
      - 0
 
-No overloaded pixel reads dark. The lowest overloaded output is 442.85 mV
+No overloaded pixel reads dark. The lowest overloaded output is 443.97 mV
 (ss_hot, 100x). The review's rule is met at tt, ff_hot_low and ff_cold and
 missed at the five other corners, including both corners that the review
 names (ss_cold and ff_hot).
@@ -183,15 +183,15 @@ clamp holds it higher, so the output falls:
 
 * ss_cold falls by 28.19 mV from 10x to 100x (reset plate 0.362 V, then
   0.389 V).
-* ss_hot falls by 71.93 mV from 10x to 100x (0.429 V, then 0.499 V).
-* ff_hot falls by 6.04 mV from 10x to 100x (0.473 V, then 0.479 V).
-* ff_cold_passives_high falls by 31.55 mV from 10x to 100x and by 63.80 mV
+* ss_hot falls by 71.77 mV from 10x to 100x (0.429 V, then 0.499 V).
+* ff_hot falls by 6.06 mV from 10x to 100x (0.473 V, then 0.479 V).
+* ff_cold_passives_high falls by 31.53 mV from 10x to 100x and by 63.81 mV
   from 100x to 1000x (0.403, 0.434 and 0.502 V).
 
 At ss_hot_passives_low every overloaded level reads below the 1x output. The
-low MIM capacitance gives 556.40 mV at 1x, but the saturated column line only
+low MIM capacitance gives 556.43 mV at 1x, but the saturated column line only
 reaches 0.946 V at 1.71 V while the clamp holds the reset plate at 0.44 to
-0.46 V. The 10x output is 65.03 mV under the 1x output.
+0.46 V. The 10x output is 64.90 mV under the 1x output.
 
 At 1000 times full scale (833 nA) the amplifier has not reached its rail at
 the reset sample, 3 us after the release (1.30 V at ss_cold, 1.63 V at
