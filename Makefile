@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high
 JOBS ?= 8
 
-.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings
+.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
 
@@ -56,6 +56,10 @@ pixel-dc:
 # Record the overload run and each block's shortest bench at the crossing corners
 overload:
 	signoff sim benches/records.toml overload --corner $(CORNERS),ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j $(JOBS)
+
+# Run the offset bench with 200 fixed-seed mismatch samples at typical
+offset-200: build
+	signoff sim signoff/ascolgate.toml offset --corner tt --samples 200 -j $(JOBS)
 
 crossings:
 	signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner $(CROSSINGS) --samples 0 -j $(JOBS)

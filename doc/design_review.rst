@@ -89,8 +89,7 @@ First review
      - serious
      - Low-Vt inputs give an offset sigma of about 3.5 mV.
      - Regular pfet_01v8 inputs of 40 um2 or more.
-     - ``offset`` (30 samples); the 200-sample run is pending
-       (``offset-200``)
+     - ``offset`` (30 samples); the 200-sample run in ``doc/records.rst``
    * - R11
      - minor
      - A column source saturated only down to 0.1 V bends the dark end at

@@ -113,3 +113,29 @@ Tiny figures refused as unit slips
 ``off_ua`` (0.0003) and ``shift_mv`` (0.003) were refused as figures that
 seem to lack their unit's prefix. Both benches list them as printed as they
 are.
+
+Overloaded pixel reading below full scale
+-----------------------------------------
+
+This one is open. In the overload run (``doc/records.rst``) a pixel at 10 to
+1000 times full scale never reads dark, but its output is not monotonic at
+five of eight corners. At ss and 85 C with low passives, every overloaded
+level reads up to 65 mV below the full-scale output. The reset sample is
+taken 3 us after the reset's release, so a bright pixel's reset level rises
+with its current until the clamp takes over (0.39 to 0.50 V), while the
+signal sample is already saturated. The output can only stay monotonic if
+the clamp trips within about 20 mV above the highest reset level that a
+pixel inside full scale reaches. The clamp follows ``vcm``, and the reset
+level follows the follower's threshold, so the two do not track that
+closely. A clamp referred to the column's own reset level is the likely
+fix. The case stays in ``signoff/pending``.
+
+CTIA gain below the plan's target
+---------------------------------
+
+The five-transistor CTIA reaches 46.0 to 47.2 dB of DC gain over its swing
+at every corner, against the plan's 50 dB. An nfet_01v8 at 150 nA has an
+intrinsic gain that levels off near 230 to 280 from L = 4 um up, and longer
+inputs (L = 8 um, 48.8 dB) raised the CTIA noise term from 220 to 295 uV.
+The inputs stay at L = 4 um because the linearity row has a wide margin
+(0.05 % against 0.3 %), and no fix is made.

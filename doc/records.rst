@@ -439,3 +439,20 @@ The glitch, noise, linearity, chain, power, range and wake decks were not run
 at the crossings, and no mismatch samples were taken there. The bias-up time
 of the pair at wake (finding R12) is recorded at the crossings on the buffer
 pair page.
+
+Offset over 200 samples
+-----------------------
+
+The offset row takes the sigma of 30 fixed-seed mismatch samples, which
+scatters by about 13 %. The same bench run with 200 samples at tt gives a
+tighter estimate of the column-to-column differential offset. You run it with
+``make offset-200``, which calls:
+
+.. code-block:: sh
+
+   signoff sim signoff/ascolgate.toml offset --corner tt --samples 200
+
+At commit ``408e5d7`` it gave a sigma of 1.82 mV against the specification's
+4 mV, with samples from -4.23 to 5.55 mV. The 30-sample run of the same
+commit gave 1.81 mV.
+

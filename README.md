@@ -48,8 +48,8 @@ that every failing item is listed in `signoff/pending`.
 | `make test` | the sequencer test, the known-answer tests of the measurement scripts, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/` |
 | `make corners` | the chain at every corner |
 | `make mc` | the chain and the offset bench with 30 fixed-seed mismatch samples at typical |
-| `make range`, `make wake`, `make pixel-dc` | records outside CI, see `doc/buffer_runs.rst` |
-| `make overload`, `make crossings` | records outside CI, see `doc/records.rst` |
+| `make range`, `make wake`, `make wake-time` | buffer records outside CI, see `doc/buffer_runs.rst` |
+| `make overload`, `make crossings`, `make pixel-dc`, `make offset-200` | records outside CI, see `doc/records.rst` |
 | `make build` | compiles the sequencer for d_cosim |
 
 `make test` is the test command that CI runs (`.ci/run`).
