@@ -52,7 +52,7 @@ that every failing item is listed in `signoff/pending`.
 | `make overload`, `make crossings`, `make pixel-dc`, `make offset-200` | records outside CI, see `doc/records.rst` |
 | `make build` | compiles the sequencer for d_cosim |
 
-`make test` is the test command that CI runs (`.ci/run`).
+`make test` is the test command that CI runs (`.ci/run`). Note that `signoff sim` judges a row at every corner that you ask for, so `make corners` prints the typical-only gain row as missed at the other corners, where the specification does not bind it.
 
 ## Layout of the repository
 
