@@ -22,6 +22,8 @@ test: check signoff
 check: seqr-test script-test cosim-smoke
 
 signoff: build
+	@echo "open items, signoff/pending:"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

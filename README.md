@@ -31,7 +31,32 @@ returns to the sampled column level with unity gain.
 
 ## Results
 
-RESULTS
+Figures from `.ci/run` on a fresh clone of commit `7a47997` with an empty
+HOME, on 2026-12-21. Every figure is from the schematic (transistor-level
+SPICE, with junction areas and estimated wire loads); none is from an
+extracted layout yet. The worst corner is named. That run ended in
+`SIGNOFF OPEN`.
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.23 mV | ss_cold | met on the schematic |
+| Hand-over glitch | at most 2 mV | 0.18 mV | ss_cold | met on the schematic |
+| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 398 uV | ff_hot | met on the schematic |
+| Linearity, INL of 16 levels | at most 0.3 % | 0.047 % | ff_hot | met on the schematic |
+| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 74.4 deg | ff_hot, 10 pF | met on the schematic |
+| Offset, column to column, sigma of 30 samples | at most 4 mV | 1.81 mV | tt | met on the schematic |
+| Pair current, active | at most 0.8 mA | 0.298 mA | tt | met on the schematic |
+| Pair current, gated off | at most 1 uA | 0.0003 uA | tt | met on the schematic |
+| Whole channel, gain at typical (both gains) | at most 10 % | 3.28 % | tt | met on the schematic |
+| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.54 % | ss_cold | met on the schematic |
+| CTIA phase margin in reset | at least 55 deg | 65.3 deg | ff_hot | met on the schematic |
+| Settling at a 10 MHz column clock (stretch) | at most 2 mV | 143 mV | ss_cold | missed, gates nothing |
+| Noise at most 300 uV (stretch) | at most 300 uV | 398 uV | ff_hot | missed, gates nothing |
+| Model agreement, logic bench and reset, sequencer flow | | | | not built, pending |
+
+Settling, glitch and stability bind on the extracted layout, which does not
+exist yet, so those rows stay open in `signoff/pending` (`colbuf-layout`)
+although the schematic meets them.
 
 ## Using it
 
@@ -69,8 +94,10 @@ that every failing item is listed in `signoff/pending`.
 ## Open items
 
 Everything that is not met or not built yet is in `signoff/pending`, which
-`signoff run` prints. The model, the logic bench and the sequencer's flow,
-the colbuf layout, the datasheet and the planted faults are not built yet.
-The settling, glitch and stability rows bind on the extracted layout, so
-they stay open until the colbuf layout exists even where the schematic
-meets them.
+`make test` prints before it runs `signoff`. The model, the logic bench and
+the sequencer's flow, the colbuf layout, the datasheet and the planted faults
+are not built yet. The settling, glitch and stability rows bind on the
+extracted layout, so they stay open until the colbuf layout exists even where
+the schematic meets them. Outside the rows, the overload run misses the
+design review's rule at five of eight corners (`doc/records.rst`), and the
+column source is not saturated down to the plan's 0.06 V.
