@@ -2,7 +2,12 @@ Design failures
 ===============
 
 Each entry is a failure met while the channel was designed, with its cause
-and the fix that the design now carries. Figures are from the schematic.
+and the fix that the design now carries. Figures are from the schematic. A
+figure from before a fix comes from the run that showed the failure, on the
+circuits of that time, and that run is not kept. A figure for the design as
+it stands comes from the CI run of commit ``7a47997`` where it is a row's
+figure, and otherwise from the records in ``doc/buffer_runs.rst`` and
+``doc/records.rst``.
 
 Column line loaded by every deselected follower
 -----------------------------------------------
@@ -56,7 +61,7 @@ rising edges of ``osel`` and ``pre`` by 2 to 4 ns, and the falling edge still
 comes straight from the sequencer. The settling bench gained a following
 column that takes the bus at the sample instant, so the overlap shows there
 too (34.6 mV before the fix, 0.62 mV after it, at tt). The chain's ratio
-error is now 0.03 to 0.54 %.
+error is now 0.02 to 0.54 %.
 
 Hold capacitor switches without an n-well tie
 ---------------------------------------------
@@ -94,8 +99,8 @@ The first buffer pair gave 255 to 301 uV of differential output noise
 (130 uV budget), and the channel's total reached 462 uV at ff_hot against
 the specification's 450 uV. The noise was white, from the nfet mirror loads
 and the tenfold copy into the pull-up control. Longer loads (8/4 um), a
-60 uA tail and a 2.45 pF Miller capacitor brought the pair to 197 uV and the
-total to 398 to 402 uV at ff_hot. The pair is still above its own budget.
+60 uA tail and a 2.45 pF Miller capacitor brought the pair to about 197 uV
+and the total to 398 uV at ff_hot. The pair is still above its own budget.
 
 Inverting input driven below ground at output-select
 ----------------------------------------------------

@@ -239,9 +239,9 @@ You run them with ``make crossings``, which calls:
 
    signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
 
-The tables were made with ``JOBS=2``. The settling deck also runs the 10 MHz
-stretch row at each corner, because ``benches/records.toml`` includes the
-limits.
+The tables were made with ``JOBS=2`` on the circuits of commit ``408e5d7``.
+The settling deck also runs the 10 MHz stretch row at each corner, because
+``benches/records.toml`` includes the limits.
 
 .. list-table::
    :header-rows: 1
