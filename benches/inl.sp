@@ -24,6 +24,8 @@ ascolgate linearity: one column at 16 photocurrent levels
 .param iph = 0
 .param ipre = 0
 .param rst_pre = {vdd}
+.param high_gain = 1
+.param cint = {high_gain ? 50f : 250f}
 
 * supply and references through their source impedance
 vsupply supply 0 {vdd}
@@ -58,8 +60,8 @@ vshs_e shs_e_src 0 pwl(0 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsop
 vshs shs_src 0 pwl(0 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
 vshs_b shs_b_src 0 pwl(0 {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
 vsel sel_src 0 {vdd}
-vhg hg_src 0 {vdd}
-vhg_b hg_b_src 0 0
+vhg hg_src 0 {high_gain * vdd}
+vhg_b hg_b_src 0 {(1 - high_gain) * vdd}
 rrst rst_src rst 100
 rrst_b rst_b_src rst_b 100
 rshr_e shr_e_src shr_e 100
@@ -81,7 +83,7 @@ rosel_in osel_src osel_in 100
 * rest of the bank under the same flat field
 * Their lines ramp with the live one, about 0.5 V at full scale, so the load
 * that the bank puts on vcm follows the level.
-.param ifull = {0.5*50f/tint}
+.param ifull = {0.5*cint/tint}
 vrest rest_src 0 pwl(0 0.2 {tropen} 0.2 {tsopen} {0.2 + 0.5*iph/ifull})
 rrest rest_src rest 1k
 xbank rest shr shr_b shr_e shs shs_b shs_e vcm vdd vss bank_load
@@ -103,23 +105,33 @@ vhalf half 0 {vdd/2}
 set num_threads=1
 save v(busr) v(buss) v(half) v(xcol.osel)
 
-* levels from dark to full scale, 0.5 V on 50 fF in the 30 us integration
+* levels from dark to full scale, 0.5 V on Cint in the 30 us integration
+* Runs 0 to 15 are at high gain (50 fF), runs 16 to 31 at low gain (250 fF),
+* and run 32 is the dark pixel saturated before its line, at high gain.
 let levels = 16
 let full = 0.5 * 50e-15 / 30e-6
 let currents = vector(levels) * full / (levels - 1)
-let outputs = vector(levels + 1)
+let currents_low = 5 * currents
+let outputs = vector(2 * levels + 1)
+let lag_run = 2 * levels
 
-* run the levels, then the dark pixel saturated before its line
 * The lag run's 50 nA is 60 times full scale, so the amplifier saturates
 * within 1 us and the reset branch sits at its clamp when the reset begins.
 let run = 0
-while run <= levels
+while run <= lag_run
   if run < levels
     let current = currents[run]
     alterparam iph = $&current
-  else
+  end
+  if run >= levels & run < lag_run
+    let current = currents_low[run - levels]
+    alterparam iph = $&current
+    alterparam high_gain = 0
+  end
+  if run = lag_run
     let current = 0
     alterparam iph = 0
+    alterparam high_gain = 1
     alterparam ipre = 50n
     alterparam rst_pre = 0
   end
@@ -142,8 +154,8 @@ while run <= levels
   let run = run + 1
 end
 
-* write the levels for the linearity script
-* The file is written only after every run has sampled, so a failed run
+* write the levels for the linearity script, one table a gain
+* The files are written only after every run has sampled, so a failed run
 * leaves no table.
 setplot new
 let iph = currents
@@ -152,9 +164,14 @@ setscale iph
 set wr_singlescale
 set wr_vecnames
 wrdata inl.dat vout
+let iph = currents_low
+let vout = outputs[levels,2 * levels - 1]
+setscale iph
+shell mkdir -p low_gain
+wrdata low_gain/inl.dat vout
 
 * report the lag against the dark level without the pre-phase
-let lag_mv = 1000 * (outputs[levels] - outputs[0])
+let lag_mv = 1000 * (outputs[lag_run] - outputs[0])
 echo "lag_mv = $&lag_mv"
 .endc
 

@@ -144,8 +144,10 @@ Second review
      - No bench runs the CTIA in low gain, so a gain switch that never
        connects Cint2 passes every row.
      - The chain bench reads two columns at each setting of ``hg``, each
-       against its own total Cint, and reports the larger gain error.
-     - ``chain`` (``gain_error_pct``, ``gain_error_low_pct``)
+       against its own total Cint, and reports the larger gain error. The
+       INL bench runs its 16 levels at both settings.
+     - ``chain`` (``gain_error_pct``, ``gain_error_low_pct``); ``inl``
+       prints ``inl_pct`` for each gain
 
 Changes to the plan
 -------------------
