@@ -31,7 +31,7 @@ returns to the sampled column level with unity gain.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit `7a47997` with an empty
+Figures from `.ci/run` on a fresh clone of commit `0f0cd50` with an empty
 HOME, on 2026-12-21. Every figure is from the schematic (transistor-level
 SPICE, with junction areas and estimated wire loads); none is from an
 extracted layout yet. The worst corner is named. That run ended in
@@ -42,7 +42,7 @@ extracted layout yet. The worst corner is named. That run ended in
 | Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.23 mV | ss_cold | met on the schematic |
 | Hand-over glitch | at most 2 mV | 0.18 mV | ss_cold | met on the schematic |
 | Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 398 uV | ff_hot | met on the schematic |
-| Linearity, INL of 16 levels | at most 0.3 % | 0.047 % | ff_hot | met on the schematic |
+| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.047 % | ff_hot | met on the schematic |
 | Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 74.4 deg | ff_hot, 10 pF | met on the schematic |
 | Offset, column to column, sigma of 30 samples | at most 4 mV | 1.81 mV | tt | met on the schematic |
 | Pair current, active | at most 0.8 mA | 0.298 mA | tt | met on the schematic |
