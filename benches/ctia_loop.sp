@@ -17,7 +17,8 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 iref vdd iref 10u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * detector and reference
 vref vref_src 0 dc 0.75 ac 1

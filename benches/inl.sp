@@ -39,7 +39,8 @@ iiref vdd iref 10u
 rirefleak vdd iref 100meg
 
 * bias for the bank
-xbias iref vbn_ctia vbn_col vbp vcm vdd vss bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd vss bias
+xvcmbuf vcmref vcm vcm vbp vdd vss vcmbuf
 
 * detector
 * The pre-phase acts only in the lag run, which releases the reset and drives

@@ -34,7 +34,8 @@ iiref vdd iref 10u
 rirefleak vdd iref 100meg
 
 * bias for the bank
-xbias iref vbn_ctia vbn_col vbp vcm vdd vss bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd vss bias
+xvcmbuf vcmref vcm vcm vbp vdd vss vcmbuf
 
 * detector, lit 10 us before the reset releases
 cdet det vdet 50f

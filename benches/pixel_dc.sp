@@ -4,7 +4,8 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 itest 0 vcm dc 0 ac 1
 
 * follower onto a loaded column, gate from the bench

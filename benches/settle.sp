@@ -22,7 +22,8 @@ xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * reference current and bias
 iref vdd iref dc 10u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * sample phases, shared by every column
 * Both samples are taken at the operating point from the first level; the

@@ -6,7 +6,8 @@ buffer pair loop gain
 vsupply vdd 0 {vdd}
 iref vdd iref dc 10u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * select logic held active
 vpre pre_src 0 {vdd}

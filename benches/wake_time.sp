@@ -14,7 +14,8 @@ rpair pair_src vdd_pair 0.1
 * reference current and bias
 iref vdd iref dc 10u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * sample phases
 vshr shr_src 0 pwl(0 {vdd} 0.4u {vdd} {0.4u+2n} 0)

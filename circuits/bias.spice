@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias iref vbn_ctia vbn_col vbp vcm vdd vss
+.subckt bias iref vbn_ctia vbn_col vbp vcmref vdd vss
 
 * reference diode
 xm1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
@@ -32,19 +32,13 @@ xm11 vbn_ctia vbn_ctia vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=18.56 as=18.5
 xm12 vss vbn_ctia vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=5.8 as=5.8 pd=21.16 ps=21.16
 * MOS decoupling
 
-* common-mode level, gate filtered against the reference noise
-xr2 vbp vcm_gate vss sky130_fd_pr__res_high_po_0p35 l=540
-* about 500 kohm
-xm13a vdd vcm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=29 as=29 pd=101.16 ps=101.16
-* four units, about 32 pF, because the filter's own kT/C reaches vcm with a gain near 2
-xm13b vdd vcm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=29 as=29 pd=101.16 ps=101.16
-xm13c vdd vcm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=29 as=29 pd=101.16 ps=101.16
-xm13d vdd vcm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=20 ad=29 as=29 pd=101.16 ps=101.16
-xm14 vcm vcm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=230 l=1 ad=133.4 as=133.4 pd=461.16 ps=461.16
-* about 500 uA
-xr3 vcm vss vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-* 500 ohm, sets 0.25 V and the output resistance
-xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 1.9 pF decoupling
+* vcm reference, 1 uA into 250 kohm
+xm13 vcmref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
+xr2 vcmref vss vss sky130_fd_pr__res_high_po_0p35 l=270
+xc1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc5 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends bias
