@@ -40,7 +40,8 @@ iiref vdd iref 10u
 rirefleak vdd iref 100meg
 
 * bias for the bank
-xbias iref vbn_ctia vbn_col vbp vcm vdd vss bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd vss bias
+xvcmbuf vcmref vcm vcm vbp vdd vss vcmbuf
 
 * detectors
 cdet_a det_a vdet 50f
@@ -86,6 +87,24 @@ rlg_b lg_b_src lg_b 100
 vrest rest_src 0 pwl(0 0.2 {tsclose-1u} 0.2 {tsclose} 0.7)
 rrest rest_src rest 1k
 xbank rest shr shr_b shr_e shs shs_b shs_e vcm vdd vss bank_load
+
+* Start the plates where a completed read of the previous row leaves them,
+* not at the operating point. After gate-off each left plate holds its last
+* column level and each right plate sits near vcm, shifted by plate_shift.
+.param prev_reset = 0.2
+.param prev_signal = 0.2
+.param plate_shift = 0
+.param vcm_level = 0.25
+.ic v(xbank.outr)={prev_reset} v(xbank.outs)={prev_signal}
++ v(xbank.inr)={vcm_level+plate_shift} v(xbank.ins)={vcm_level+plate_shift}
+.ic v(xcol_a.outr)={prev_reset} v(xcol_a.outs)={prev_signal}
++ v(xcol_a.inr)={vcm_level+plate_shift} v(xcol_a.ins)={vcm_level+plate_shift}
+.ic v(xcol_b.outr)={prev_reset} v(xcol_b.outs)={prev_signal}
++ v(xcol_b.inr)={vcm_level+plate_shift} v(xcol_b.ins)={vcm_level+plate_shift}
+.ic v(xcol_c.outr)={prev_reset} v(xcol_c.outs)={prev_signal}
++ v(xcol_c.inr)={vcm_level+plate_shift} v(xcol_c.ins)={vcm_level+plate_shift}
+.ic v(xcol_d.outr)={prev_reset} v(xcol_d.outs)={prev_signal}
++ v(xcol_d.inr)={vcm_level+plate_shift} v(xcol_d.ins)={vcm_level+plate_shift}
 
 * four columns and the bus
 xcol_a det_a vref rst rst_b hg hg_b sel shr shr_b shr_e shs shs_b shs_e vcm
