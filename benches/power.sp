@@ -5,17 +5,20 @@ buffer pair supply current
 .param start = 7u
 .param edge = 1n
 
-* main supply, and the pair's own supply
+* main supply, and own supplies for the pair and for the bias
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 vpair pair_src 0 {vdd}
 rpair pair_src vdd_pair 0.1
+vbias bias_src 0 {vdd}
+rbias bias_src vdd_bias 0.1
 
 * reference current and bias
-iref vdd iref dc 10u
-rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+iref vdd_bias iref dc 10u
+rref vdd_bias iref 100meg
+xbias iref vbn_ctia vbn_col vbp vcmref vdd_bias 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd_bias 0 vcmbuf
 
 * sample phases
 vshr shr_src 0 pwl(0 {vdd} 0.4u {vdd} {0.4u+2n} 0)
@@ -53,7 +56,7 @@ xbuss buss buss_far 0 busline
 
 .control
 set num_threads=1
-save pre osel vdd vpair#branch busr buss
+save pre osel vdd vpair#branch vbias#branch busr buss
 * Tight tolerances, so that the off current is not buried in solver noise.
 option abstol=1e-15 vntol=1e-9
 tran 0.5n 14u 6.8u 5n
@@ -70,9 +73,13 @@ meas tran gated_at when pre_level=0.5 fall=1
 let off_from = gated_at + 3u
 let off_to = gated_at + 6.5u
 meas tran off avg current from=off_from to=off_to
+let bias_current = -i(vbias)
+meas tran bias avg bias_current from=off_from to=off_to
 let active_ma = active*1e3
 let off_ua = off*1e6
 echo "active_ma = $&active_ma"
 echo "off_ua = $&off_ua"
+let bias_ua = bias*1e6
+echo "bias_ua = $&bias_ua"
 .endc
 .end
