@@ -11,7 +11,8 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcm vdd 0 bias
+xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * detector and references
 vref vref 0 0.75
@@ -103,6 +104,8 @@ let zero = 0 * frequency
 let ctia_white = zero
 let follower_white = zero
 let bias_white = zero
+let vcm_white = zero
+let vcm_flicker = zero
 let flicker = zero
 
 foreach d xm1 xm2 xm5 xm6 xm8 xm10 xm11 xm13
@@ -131,20 +134,38 @@ foreach d xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm11 xm12
   let bias_white = bias_white + total - part
   let flicker = flicker + part
 end
-foreach d xm8 xm9 xm10 xm13a xm13b xm13c xm13d xm14
+foreach d xm8 xm9 xm10 xm13
   let total = onoise.m.xbias.{$d}.msky130_fd_pr__pfet_01v8^2
   let part = onoise.m.xbias.{$d}.msky130_fd_pr__pfet_01v8.1overf^2
   let bias_white = bias_white + total - part
   let flicker = flicker + part
 end
-foreach d xr1.rbody xr1.rhead xr2.x0.rbody xr2.x0.rhead xr3.rbody xr3.rhead
+foreach d xr1.rbody xr1.rhead xr2.x0.rbody xr2.x0.rhead
   let bias_white = bias_white + onoise_r.xbias.{$d}_thermal^2
   let flicker = flicker + onoise_r.xbias.{$d}_1overf^2
 end
 
+* vcm source, which reaches each sample across its hold capacitor
+foreach d xm3 xm4 xmn xmx
+  let total = onoise.m.xvcmbuf.{$d}.msky130_fd_pr__nfet_01v8^2
+  let part = onoise.m.xvcmbuf.{$d}.msky130_fd_pr__nfet_01v8.1overf^2
+  let vcm_white = vcm_white + total - part
+  let vcm_flicker = vcm_flicker + part
+end
+foreach d xmt xma xmb xmd xmp
+  let total = onoise.m.xvcmbuf.{$d}.msky130_fd_pr__pfet_01v8^2
+  let part = onoise.m.xvcmbuf.{$d}.msky130_fd_pr__pfet_01v8.1overf^2
+  let vcm_white = vcm_white + total - part
+  let vcm_flicker = vcm_flicker + part
+end
+foreach d xra.x0.rbody xra.x0.rhead xrb.x0.rbody xrb.x0.rhead
+  let vcm_white = vcm_white + onoise_r.xvcmbuf.{$d}_thermal^2
+  let vcm_flicker = vcm_flicker + onoise_r.xvcmbuf.{$d}_1overf^2
+end
+
 * The rest is the sampling network's own noise (the resistor, switches and
 * line of the sample-and-hold), which is the sampled kTC.
-let sample_white = onoise_spectrum^2 - ctia_white - follower_white - bias_white - flicker
+let sample_white = onoise_spectrum^2 - ctia_white - follower_white - bias_white - vcm_white - flicker - vcm_flicker
 let sample_var = integ(sample_white)
 let sample_uv = 1e6 * sqrt(sample_var[length(sample_var) - 1])
 if sample_uv < 10
@@ -161,18 +182,22 @@ let follower_var = integ(follower_white)
 let follower_uv = 1e6 * sqrt(2 * follower_var[length(follower_var) - 1])
 let bias_var = integ(bias_white)
 let bias_uv = 1e6 * sqrt(2 * bias_var[length(bias_var) - 1])
+let vcm_white_var = integ(vcm_white)
 
 * Weight 1/f noise by the double sampling, 30 us apart. The weight falls as
 * the square of frequency below 5 kHz, so the lower bound barely matters here.
 let cds = 4 * sin(pi * frequency * 30e-6)^2
 let flicker_var = integ(flicker * cds)
 let flicker_uv = 1e6 * sqrt(flicker_var[length(flicker_var) - 1])
+let vcm_flicker_var = integ(vcm_flicker * cds)
+let vcm_uv = 1e6 * sqrt(2 * vcm_white_var[length(vcm_white_var) - 1] + vcm_flicker_var[length(vcm_flicker_var) - 1])
 
 set ctia_result = "$&ctia_uv"
 set ktc_result = "$&ktc_uv"
 set follower_result = "$&follower_uv"
 set bias_result = "$&bias_uv"
 set flicker_result = "$&flicker_uv"
+set vcm_result = "$&vcm_uv"
 
 * The pair reads both samples at once, so nothing cancels its noise. Integrate
 * all of it on the differential bus, 1/f included, from the same 1 Hz bound.
@@ -185,12 +210,14 @@ let ktc_uv = $ktc_result
 let follower_uv = $follower_result
 let bias_uv = $bias_result
 let flicker_uv = $flicker_result
+let vcm_uv = $vcm_result
 
-let total_uv = sqrt(ctia_uv^2 + ktc_uv^2 + follower_uv^2 + bias_uv^2 + flicker_uv^2 + buffer_uv^2)
+let total_uv = sqrt(ctia_uv^2 + ktc_uv^2 + follower_uv^2 + bias_uv^2 + vcm_uv^2 + flicker_uv^2 + buffer_uv^2)
 echo "ctia_uv = $&ctia_uv"
 echo "ktc_uv = $&ktc_uv"
 echo "follower_uv = $&follower_uv"
 echo "bias_uv = $&bias_uv"
+echo "vcm_uv = $&vcm_uv"
 echo "flicker_uv = $&flicker_uv"
 echo "buffer_uv = $&buffer_uv"
 echo "total_uv = $&total_uv"
