@@ -15,10 +15,10 @@ xmb b sense tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=23.2 as=23.2 pd=81.16
 * The resistors set a gain of about 20 to each output gate and hold the two
 * load gates at the mean of a and b, which fixes the output quiescent current
 * as a ratio of the load current.
-xm3 a g vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 ad=2.18 as=2.18 pd=8.66 ps=8.66
-xm4 b g vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 ad=2.18 as=2.18 pd=8.66 ps=8.66
-xra a g vss sky130_fd_pr__res_high_po_0p35 l=900
-xrb b g vss sky130_fd_pr__res_high_po_0p35 l=900
+xm3 a g vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=3.48 as=3.48 pd=13.16 ps=13.16
+xm4 b g vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=3.48 as=3.48 pd=13.16 ps=13.16
+xra a g vss sky130_fd_pr__res_high_po_0p35 l=750
+xrb b g vss sky130_fd_pr__res_high_po_0p35 l=750
 
 * sink
 xmn vcm a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=4.64 as=4.64 pd=17.16 ps=17.16
