@@ -45,7 +45,6 @@ rline_dark line_dark_src line_dark 300
 xbias_dark iref_dark vbn_ctia_dark vbn_col_dark vbp_dark vcmref_dark vdd 0 bias
 xbuffer_dark vcmref_dark vcm_dark vcm_dark vbp_dark vdd 0 vcmbuf
 xbank_dark line_dark shr shr_b shr_e shs shs_b shs_e vcm_dark vdd 0 bank_load columns=64
-rground_dark 0 0 0.5
 
 * bright row after a dark one: the lines ramp from release to the signal opening
 vline_bright line_bright_src 0 pwl(0 {dark} {trelease} {dark} {tsopen} {bright})
@@ -53,7 +52,6 @@ rline_bright line_bright_src line_bright 300
 xbias_bright iref_bright vbn_ctia_bright vbn_col_bright vbp_bright vcmref_bright vdd 0 bias
 xbuffer_bright vcmref_bright vcm_bright vcm_bright vbp_bright vdd 0 vcmbuf
 xbank_bright line_bright shr shr_b shr_e shs shs_b shs_e vcm_bright vdd 0 bank_load columns=64
-rground_bright 0 0 0.5
 
 * Start the plates where a completed read leaves them, not at the operating
 * point. After gate-off each left plate holds its last column level and each
