@@ -3,7 +3,9 @@ Design review
 
 The plan of the channel was reviewed before any design work, by reading and
 hand calculation against the specification, and a second review of the plan
-added four cases. Each finding below gives the case that failed, its
+added four cases. The first cut, with every binding row met on the schematic,
+was then reviewed with short schematic runs at five corners, ahead of a
+low-power ``vcm`` source and the drawing of ``colbuf``. Each finding below gives the case that failed, its
 severity, the fix that the design carries, and the run that covers it. A
 finding whose run is not built yet names its row in ``signoff/pending``.
 
@@ -149,13 +151,65 @@ Second review
      - ``chain`` (``gain_error_pct``, ``gain_error_low_pct``); ``inl``
        prints ``inl_pct`` for each gain
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Every wake and gate-off of a pair kicks ``vcm`` (0.42 pC a pair cycle
+       at tt), and the live pair's lines follow ``vcm`` one for one. With a
+       25 uA class of ``vcm`` source standing in, settling reached 3.60 mV
+       at tt and 4.87 mV at ss_cold.
+     - FIX_V1
+     - ``settle`` and ``glitch`` at every corner with ``vcmbuf`` in place
+   * - V2
+     - serious
+     - Gate-off pulls the first-stage output to ``vss`` while the output
+       floats on the Miller capacitor, which drives the plates of the column
+       just read to -0.49 V (``outr``) and -0.60 V (``ins``) at tt, so their
+       junctions forward-bias into the substrate.
+     - FIX_V2
+     - ``power`` prints ``plate_floor_v``; the own row ``plate_floor``
+       (at least -0.2 V at every corner)
+   * - V3
+     - serious
+     - A sample closing draws up to 154 pC a bank from ``vcm``, and a bench
+       whose plates start from the operating point cannot see the charge
+       that restores the plates that a read left.
+     - FIX_V3
+     - ``vcm_shift`` with both row orders at every corner; the own row
+       ``vcm_shift`` (at most 100 uV)
+   * - V4
+     - serious
+     - ``vcm`` at 0.5 mA a bank sets the line's power: 7.14 mA (12.9 mW,
+       about 2.5 nJ a column read) for a 640-column line at tt.
+     - FIX_V4
+     - ``power`` prints ``bias_ua``; the own row ``bias_current`` (at most
+       50 uA at every corner); ``vcm_loop`` for the source's stability
+   * - V5
+     - serious
+     - The kit's generator draws a ``cap_mim_m3_1`` of at most 30 x 30 um,
+       and at the 15 um pitch a MIM is at most about 14 um wide, so the
+       31.5 and 35 um squares of the first cut cannot be drawn.
+     - Hold, reference and Miller capacitors are repeated units of 14 um
+       width (14 x 23.5 um and 14 x 29 um), in the schematic too.
+     - LVS of ``colbuf``; ``stability`` and ``settle`` on the units
+
 Changes to the plan
 -------------------
 
 Three changes to the plan's ports came out of the first cut. Each is forced
-by a failure in ``doc/failures.rst``. They have not yet had a review by
-reviewers outside the design, and ``signoff/pending`` says so
-(``plan-changes-review``).
+by a failure in ``doc/failures.rst``. The review of the first cut read them
+and found them sound.
 
 .. list-table::
    :header-rows: 1

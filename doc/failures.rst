@@ -144,3 +144,51 @@ intrinsic gain that levels off near 230 to 280 from L = 4 um up, and longer
 inputs (L = 8 um, 48.8 dB) raised the CTIA noise term from 220 to 295 uV.
 The inputs stay at L = 4 um because the linearity row has a wide margin
 (0.05 % against 0.3 %), and no fix is made.
+
+Bank lump with one resistor for 62 branches
+-------------------------------------------
+
+The kit's ``res_high_po_0p35`` ignores ``m=``, so each branch of the bank
+lump (``circuits/bank.spice``) was a single 205 kohm resistor charging the
+capacitors of 62 columns, with a time constant 62 times too long. The first
+cut's chain therefore drew almost none of a sample closing's charge from
+``vcm``. The lump now carries one ``res_high_po`` as wide as the number of
+columns that it stands for, within 4 % of 205 kohm divided by that number at
+tt, ss_cold and ff_hot.
+
+Low-power vcm source too weak at the sample openings
+----------------------------------------------------
+
+The first ``vcmbuf`` had about 1.1 mS of loop transconductance, about
+900 ohm closed-loop, and the bank's ``vcm`` moved 556 uV between the two
+sample openings at ss_hot. At each opening 0.1 to 0.3 uA still flows, the
+tail of the signal closing and the part of a bright row's ramp that the
+reset branch has not yet tracked. A gain of about 20 ahead of the class-AB
+output, from resistive common-mode loads, and a wider tail bring it to about
+160 ohm at 1 kHz.
+
+vcm source ringing with no bank on it
+-------------------------------------
+
+With only device capacitance on ``vcm``, the loop reached 277 MHz of
+unity-gain frequency and -68 degrees of phase margin. About 240 pF of
+accumulation-mode pfets inside ``vcmbuf`` compensate the loop whatever hangs
+on ``vcm``, and that case keeps 58 degrees or more. The class-AB output's gm
+rises about threefold at 150 uA, so the ``vcm_loop`` bench sweeps the load
+current, and its worst case is at ss_cold, sinking 150 uA, with only the
+reference capacitors on ``vcm``.
+
+vcm source's flicker noise in the samples
+-----------------------------------------
+
+The ``vcm`` source's noise is sampled at both openings and so reaches the
+difference. With short 3.75/0.5 nfet loads its flicker gave 158 uV and a
+434 uV total at ff_hot. Loads of 6/2 bring it to 94 uV and the total to
+415 uV.
+
+vcm reference twice its current
+-------------------------------
+
+A 0.42 um wide pfet copy of the 4/1 ``vbp`` diode carries about twice its
+W/L share, so the reference meant for 1 uA drew 2 uA and sat at 0.54 V. It
+is now 0.42/2 into 270 kohm, about 1 uA and 0.25 V at tt.
