@@ -7,7 +7,8 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high
 JOBS ?= 8
 
-.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200
+.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
+	layout drc lvs pex layout-png
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
 
@@ -21,7 +22,7 @@ test: check signoff
 
 check: seqr-test script-test cosim-smoke
 
-signoff: build
+signoff: build layout
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -65,6 +66,33 @@ offset-200: build
 
 crossings:
 	signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# Draw the buffer pair in Magic. The log keeps Magic's own chatter; the
+# script's progress lines are printed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/colbuf.tcl > $(BUILD)/layout/magic.log 2>&1; \
+		status=$$?; grep '^colbuf:' $(BUILD)/layout/magic.log; \
+		if [ $$status -ne 0 ] || ! grep -q '^colbuf: written' $(BUILD)/layout/magic.log; then \
+			echo "layout: failed, log in $(BUILD)/layout/magic.log"; exit 1; fi
+
+# Check the drawn pair
+drc: layout
+	signoff run signoff/colbuf.toml --only drc
+
+lvs: layout
+	signoff run signoff/colbuf.toml --only lvs
+
+# Extract the pair and settle it on the bus at typical and at the slow, hot corner
+pex: layout
+	signoff extract signoff/colbuf.toml colbuf
+	signoff sim signoff/colbuf.toml settle --corner tt,ss_hot --samples 0 -j 2 --out $(BUILD)/signoff/layout-pex
+
+# Redraw the layout picture in doc/
+layout-png: layout
+	klayout -zz -r layout/colbuf_png.py
 
 # Run the self-checking sequencer testbench
 seqr-test:

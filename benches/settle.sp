@@ -14,6 +14,11 @@ buffer pair settling at the bus hand-over
 .param next_r = {0.7 - 0.5*up}
 .param next_s = {0.2 + 0.5*up}
 
+* blocks around the pair, for a configuration that lists only the pair
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/dsh.spice
+.include $ROOT/circuits/seldrv.spice
+
 * supply with its own impedance
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

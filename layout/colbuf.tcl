@@ -1,0 +1,547 @@
+# colbuf layout
+
+# Strip and channel
+set strip_width 15.0
+set ring_right 7.0
+set device_gap 0.5
+set track_first 7.5
+set track_pitch 0.46
+set track_index {
+    pbias 0 vdd 1 osel 2 osel_b 3 pre 4
+    pre_b 5 busr 5 buss 5
+    park 6 inr 6 ins 6
+    xr 7 xs 7 tail 7
+    yr 8 ys 8 nbias 8
+    comr 9 coms 9 vbp 9
+    dr 10 ds 10
+    millr 11 mills 11 vcm 11
+    zr 12 zs 12
+    outr 13 outs 13
+    refr 14 refs 14
+    vss 15
+}
+
+# One buffer from its output end inwards. Columns: name, kind, finger width,
+# length, fingers, drain, gate, source, body, options. A source on the body
+# net is tied down to the ring; "body" adds a strap from the ring to its track.
+set buffer {
+    {xmon% n 4 0.15 1 out% osel bus% vss {}}
+    {xmn% n 5 0.5 4 out% x% vss vss body}
+    {gap 1.2}
+    {xmop% p 16 0.15 1 out% osel_b bus% vdd body}
+    {xmp% p 8 0.5 5 out% y% vdd vdd {}}
+    {xmy% p 4 0.5 2 y% y% vdd vdd {}}
+    {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
+    {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
+    {gap 2.0}
+    {pair% A}
+    {pair% B}
+    {pair% B}
+    {pair% A}
+    {gap 1.2}
+    {xms% n 0.42 0.15 1 com% pre_b vss vss {}}
+    {xm5% n 8 4 1 y% d% vss vss {}}
+    {xm3% n 8 4 1 d% d% vss vss body}
+    {xm4% n 8 4 1 x% d% vss vss {}}
+    {xmd% n 0.42 0.15 1 d% pre_b vss vss {}}
+    {xmx% n 0.42 0.15 1 x% park vss vss {}}
+    {xmmil% n 2 0.15 1 x% pre mill% vss {}}
+    {xrz% res 0.35 0.7 1 mill% z% {} vss {}}
+    {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
+}
+
+# Shared bias between the two buffers
+set bias {
+    {gap 0.5}
+    {xmparkn n 0.42 0.15 1 park pre vss vss {}}
+    {xmnoff n 0.42 0.15 1 nbias pre_b vss vss {}}
+    {xmncopy n 2 0.5 1 pbias nbias vss vss body}
+    {xmndiode n 2 0.5 1 nbias nbias vss vss {}}
+    {gap 1.2}
+    {xmparkp p 0.42 0.15 1 park pre vdd vdd {}}
+    {xmpoff p 0.42 0.15 1 pbias pre vdd vdd {}}
+    {xmpdiode p 5 0.5 2 pbias pbias vdd vdd body}
+    {xmwake p 2 0.15 1 nbias pre_b tail vdd {}}
+    {xmref p 4 1 1 tail vbp vdd vdd {}}
+    {gap 1.2}
+}
+
+# Capacitor bands from each bus line inwards: net of the top plate, net of
+# the bottom plate, unit height
+set miller_unit 29
+set hold_unit 23.5
+set unit_gap 1.0
+set group_gap 2.0
+set mim_left 0.3
+set island_clearance 1.34
+
+# Input pair rows: dummy, first device, second device, dummy
+set pair_rows {
+    A {d% in% ref% x%}
+    B {x% ref% in% d%}
+}
+
+# Port labels and their layers
+set port_names {inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd vss}
+
+# ---------------------------------------------------------------------------
+
+set errors 0
+set m2_shapes {}
+set track_points [dict create]
+
+proc fail {message} {
+    global errors
+    puts "colbuf: ERROR $message"
+    incr errors
+}
+
+# Round to the 5 nm grid
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc um {value} {
+    return "[format %.3f [grid $value]]um"
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc track_x {net} {
+    global track_index track_first track_pitch
+    if {![dict exists $track_index $net]} {
+        fail "no track for net $net"
+        return $track_first
+    }
+    return [expr {$track_first + [dict get $track_index $net] * $track_pitch}]
+}
+
+proc note_m2 {net x0 y0 x1 y1} {
+    global m2_shapes
+    lappend m2_shapes [list $net [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+}
+
+# Via from metal1 to metal2 with its pads, centred at x y; a wide pad
+# for gate bars, a tall one on stripes
+proc via1 {net x y {shape tall}} {
+    if {$shape eq "wide"} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    note_m2 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Metal2 strap from a point in a device to the net's track
+proc strap {net x y {shape tall}} {
+    global track_points
+    set tx [track_x $net]
+    via1 $net $x $y $shape
+    via1 $net $tx $y
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
+    note_m2 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
+    dict lappend track_points $net $y
+}
+
+# Via stack from a track up to metal3
+proc stack3 {net y} {
+    global track_points
+    set x [track_x $net]
+    via1 $net $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    note_m2 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    dict lappend track_points $net $y
+}
+
+# Place a generated cell so that its ring's upper right corner is at x y,
+# and return the ring box in um
+proc place {name generator parameters x y} {
+    box 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$parameters
+    select clear
+    select cell $name
+    set found [select bbox]
+    # The well or pwell reaches 0.265 um past the ring's centre line.
+    set right [expr {[lindex $found 2] * 0.005 - 0.265}]
+    set top [expr {[lindex $found 3] * 0.005 - 0.265}]
+    set dx [grid [expr {$x - $right}]]
+    set dy [grid [expr {$y - $top}]]
+    move e [um $dx]
+    move n [um $dy]
+    set found [select bbox]
+    select clear
+    return [list [expr {[lindex $found 0] * 0.005 + 0.265}] [expr {[lindex $found 1] * 0.005 + 0.265}] \
+        [expr {[lindex $found 2] * 0.005 - 0.265}] [expr {[lindex $found 3] * 0.005 - 0.265}]]
+}
+
+# Contacts and metal1 over one side of a ring
+proc ring_metal {x0 y0 x1 y1} {
+    rect viali [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect metal1 [expr {$x0 - 0.115}] [expr {$y0 - 0.145}] [expr {$x1 + 0.115}] [expr {$y1 + 0.145}]
+}
+
+# Evenly spread heights for straps over the diffusion
+proc spread {bottom top count} {
+    set heights {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend heights [expr {$bottom + ($top - $bottom) * $k / ($count + 1.0)}]
+    }
+    return $heights
+}
+
+# A transistor from the kit's generator, wired to the channel
+proc mos {name kind w l nf drain gate source body options cursor} {
+    global ring_right
+    # The generator alternates gate contacts top and bottom below 0.26 um.
+    if {$nf > 1 && $l < 0.26} {
+        fail "$name: split it into single fingers, l = $l is too short for gate contacts on one side"
+    }
+    set generator [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set ring [place $name $generator [list w $w l $l nf $nf topc 1 botc 0 guard 1] $ring_right $cursor]
+    lassign $ring left bottom right top
+    set pitch [expr {$l + 0.29}]
+    set low [expr {$bottom + 0.475}]
+    set high [expr {$low + $w}]
+    set pad_low [expr {$high + ($kind eq "n" ? 0.16 : 0.205)}]
+    set pad_half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set stripes {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend stripes [expr {$right - 0.57 - ($nf - $j) * $pitch}]
+    }
+
+    # Join the gate contacts
+    set first [expr {[lindex $stripes 0] + $l / 2.0 + 0.145}]
+    set last [expr {[lindex $stripes end] - $l / 2.0 - 0.145}]
+    rect metal1 [expr {$first - $pad_half}] $pad_low [expr {$last + $pad_half}] [expr {$pad_low + 0.26}]
+
+    # Tie the body ring to its rail and the sources to the ring
+    ring_metal $right $bottom $right $top
+    set tied [expr {$source eq $body}]
+    if {$tied} {
+        ring_metal $left $bottom $right $bottom
+        for {set j 1} {$j <= $nf} {incr j 2} {
+            set x [lindex $stripes $j]
+            rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $low
+        }
+    }
+
+    # Strap the terminals
+    set straps {}
+    if {$drain ne $gate} {
+        lappend straps [list gate $gate]
+    } else {
+        set x [lindex $stripes 0]
+        rect metal1 [expr {$x - 0.115}] [expr {$high - 0.3}] [expr {$x + 0.315}] [expr {$pad_low + 0.26}]
+    }
+    set inside [list [list drain $drain]]
+    if {!$tied} {
+        if {$w < 1.3} {
+            lappend straps [list below $source]
+        } else {
+            lappend inside [list source $source]
+        }
+    }
+    if {[lsearch $options body] >= 0} {
+        lappend inside [list body $body]
+    }
+    foreach item $inside y [spread [expr {$low + 0.05}] [expr {$high - 0.05}] [llength $inside]] {
+        lappend straps [list {*}$item $y]
+    }
+    foreach item $straps {
+        lassign $item role net y
+        switch $role {
+            gate {
+                strap $net [expr {$last + $pad_half - 0.16}] [expr {$pad_low + 0.13}] wide
+            }
+            drain {
+                for {set j 0} {$j <= $nf} {incr j 2} {
+                    via1 $net [lindex $stripes $j] $y
+                }
+                strap $net [lindex $stripes 0] $y
+            }
+            source {
+                for {set j 1} {$j <= $nf} {incr j 2} {
+                    via1 $net [lindex $stripes $j] $y
+                }
+                strap $net [lindex $stripes 1] $y
+            }
+            below {
+                set x [lindex $stripes 1]
+                set y [expr {$low - 0.28}]
+                rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $low
+                strap $net $x $y
+            }
+            body {
+                strap $net $right $y
+            }
+        }
+    }
+    return $bottom
+}
+
+# Common-centroid input pair row: dummy, first, second, dummy, with the
+# dummies shorted to the drains beside them
+proc pair_row {name nets cursor} {
+    global ring_right
+    lassign $nets drain_first gate_first gate_second drain_second
+    set w 10
+    set l 1
+    set ring [place $name sky130_fd_pr__pfet_01v8 [list w $w l $l nf 4 topc 1 botc 0 guard 1] $ring_right $cursor]
+    lassign $ring left bottom right top
+    set pitch [expr {$l + 0.29}]
+    set low [expr {$bottom + 0.475}]
+    set high [expr {$low + $w}]
+    set pad_low [expr {$high + 0.205}]
+    set pad_half 0.48
+    set stripes {}
+    for {set j 0} {$j <= 4} {incr j} {
+        lappend stripes [expr {$right - 0.57 - (4 - $j) * $pitch}]
+    }
+    set gates {}
+    for {set j 0} {$j < 4} {incr j} {
+        lappend gates [expr {[lindex $stripes $j] + $pitch / 2.0}]
+    }
+    lassign $stripes s0 s1 s2 s3 s4
+    lassign $gates g0 g1 g2 g3
+
+    # Short each dummy to the drain beside it
+    rect metal1 [expr {$s0 - 0.115}] $low [expr {$s1 + 0.115}] $high
+    rect metal1 [expr {$s0 - 0.115}] [expr {$high - 0.3}] [expr {$g0 + $pad_half}] [expr {$pad_low + 0.23}]
+    rect metal1 [expr {$s3 - 0.115}] $low [expr {$s4 + 0.115}] $high
+    rect metal1 [expr {$g3 - $pad_half}] [expr {$high - 0.3}] [expr {$s4 + 0.115}] [expr {$pad_low + 0.23}]
+
+    # Common source to the well ring
+    ring_metal $right $bottom $right $top
+    ring_metal $left $bottom $right $bottom
+    rect metal1 [expr {$s2 - 0.115}] $bottom [expr {$s2 + 0.115}] $low
+
+    # Gates: the first on its contact, the second raised over the ring
+    rect metal1 [expr {$g1 - $pad_half}] $pad_low [expr {$g1 + $pad_half}] [expr {$pad_low + 0.26}]
+    strap $gate_first [expr {$g1 + $pad_half - 0.16}] [expr {$pad_low + 0.13}] wide
+    set raised [expr {$pad_low + 0.6}]
+    rect metal1 [expr {$g2 - 0.13}] $pad_low [expr {$g2 + 0.13}] [expr {$raised + 0.16}]
+    strap $gate_second $g2 $raised
+
+    # Drains and the well
+    lassign [spread [expr {$low + 0.05}] [expr {$high - 0.05}] 3] y1 y2 y3
+    strap $drain_first $s1 $y1
+    strap $drain_second $s3 $y2
+    return [list $bottom $y3]
+}
+
+# Poly resistor from the kit's generator, its ring on the body net
+proc resistor {name l first second body cursor} {
+    global ring_right
+    set ring [place $name sky130_fd_pr__res_high_po_0p35 [list l $l guard 1] $ring_right $cursor]
+    lassign $ring left bottom right top
+    set x [expr {($left + $right) / 2.0}]
+    set middle [expr {($bottom + $top) / 2.0}]
+    ring_metal $right $bottom $right $top
+    strap $first $x [expr {$middle + 1.4}]
+    strap $second $x [expr {$middle - 1.4}]
+    return $bottom
+}
+
+# Lay a list of rows down from the cursor, and return the new cursor
+proc stack {rows side cursor} {
+    global pair_rows device_gap ring_right
+    set joined 0
+    foreach row $rows {
+        set row [string map [list % $side] $row]
+        set kind [lindex $row 1]
+        if {[lindex $row 0] eq "gap"} {
+            set cursor [expr {$cursor - $kind}]
+            set joined 0
+            continue
+        }
+
+        # Separate rings within a cluster, with their rails joined
+        if {$joined} {
+            rect metal1 [expr {$ring_right - 0.115}] [expr {$cursor - $device_gap}] [expr {$ring_right + 0.115}] $cursor
+            set cursor [expr {$cursor - $device_gap}]
+        }
+        set joined 1
+        if {[string match pair* [lindex $row 0]]} {
+            set nets [string map [list % $side] [dict get $pair_rows $kind]]
+            set name "xmpair${side}[incr ::pair_count]"
+            lassign [pair_row $name $nets $cursor] cursor y
+            strap com$side $::ring_right $y
+        } elseif {$kind eq "res"} {
+            lassign $row name kind w l nf first second source body
+            set cursor [resistor $name $l $first $second $body $cursor]
+        } else {
+            set cursor [mos {*}$row $cursor]
+        }
+    }
+    return $cursor
+}
+
+# MIM units from the kit's generator, trimmed to the pitch. The generator
+# puts the bottom plate's contact beside the unit, which would leave the
+# strip, so each unit is flattened and that contact cut off; the bottom
+# plates are joined in metal3 and taken down between the units instead.
+proc mim_unit {name height y} {
+    global mim_left
+    box [um $mim_left] [um [expr {$y - 0.2}]] [um $mim_left] [um [expr {$y - 0.2}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 14 l $height
+    select clear
+    select cell $name
+    flatten -doinplace $name
+    select clear
+    box [um [expr {$mim_left + 14.4}]] [um [expr {$y - 1}]] [um 16.5] [um [expr {$y + $height + 1}]]
+    erase metal3,via3,metal4
+}
+
+# Group of three units from capacitor edge y going away from the bus
+# (direction -1 downwards, +1 upwards); returns the far capacitor edge
+proc mim_group {name top bottom height y direction} {
+    global unit_gap mim_left
+    set edges {}
+    for {set k 1} {$k <= 3} {incr k} {
+        set near $y
+        set far [expr {$y + $direction * $height}]
+        mim_unit "$name$k" $height [expr {min($near, $far)}]
+        lappend edges [list $near $far]
+        set y [expr {$far + $direction * $unit_gap}]
+    }
+    set start [lindex $edges 0 0]
+    set end [lindex $edges 2 1]
+
+    # Join bottom plates and top plates across the gaps
+    rect metal3 $mim_left [expr {$start - $direction * 0.2}] [expr {$mim_left + 14.4}] [expr {$end + $direction * 0.2}]
+    rect metal4 [expr {$mim_left + 1.0}] $start [expr {$mim_left + 13.4}] $end
+
+    # Take the bottom plate down between the first two units
+    set gap_middle [expr {[lindex $edges 0 1] + $direction * $unit_gap / 2.0}]
+    stack3 $bottom $gap_middle
+    return $end
+}
+
+# Landing for a top plate: metal4 from the plate to a metal3 island clear of
+# every MIM, and down to the track
+proc mim_island {net edge direction} {
+    global island_clearance
+    set x [track_x $net]
+    set y [expr {$edge + $direction * ($island_clearance + 0.3)}]
+    stack3 $net $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.3}] [expr {$edge - $direction * 2.0}] [expr {$x + 0.3}] [expr {$y + $direction * 0.3}]
+}
+
+# ---------------------------------------------------------------------------
+
+load colbuf -force
+set pair_count 0
+
+# Devices from the top down: reset buffer, bias, signal buffer reversed
+set top_margin 0.4
+set cursor [expr {-$top_margin}]
+set cursor [stack $buffer r $cursor]
+set cursor [stack $bias {} $cursor]
+set reversed {}
+foreach row $buffer {
+    set reversed [linsert $reversed 0 $row]
+}
+set pair_count 0
+set cursor [stack $reversed s $cursor]
+set device_bottom $cursor
+puts "colbuf: devices span [format %.2f [expr {-$device_bottom}]] um"
+
+# Bus lines and capacitor bands. The device stack hangs from y = 0; the
+# capacitor band is laid out from both ends of the strip.
+set mim_span [expr {2 * (3 * $miller_unit + 3 * $hold_unit + 4 * $unit_gap + $group_gap)}]
+set end_space [expr {0.15 + 1.0 + 0.3 + 0.6 + $island_clearance}]
+set center_space [expr {2 * $island_clearance + 2 * 0.6 + 0.4}]
+set height [expr {max(-$device_bottom + 2 * 0.6, $mim_span + 2 * $end_space + $center_space)}]
+set strip_top [grid [expr {($height - (-$device_bottom)) / 2.0}]]
+set strip_bottom [grid [expr {$strip_top - $height}]]
+
+foreach side {r s} direction {-1 1} edge [list $strip_top $strip_bottom] {
+    set bus_near [expr {$edge + $direction * 0.15}]
+    set bus_far [expr {$bus_near + $direction * 1.0}]
+    rect metal3 0 $bus_near $strip_width $bus_far
+    stack3 bus$side [expr {($bus_near + $bus_far) / 2.0}]
+    set capacitor [expr {$bus_far + $direction * (0.3 + 0.6 + $island_clearance)}]
+    set end [mim_group xcc$side z$side out$side $miller_unit $capacitor $direction]
+    mim_island z$side $capacitor [expr {-$direction}]
+    set capacitor [expr {$end + $direction * $group_gap}]
+    set end [mim_group xcref$side ref$side vss $hold_unit $capacitor $direction]
+    mim_island ref$side $end $direction
+}
+
+# Tracks
+dict for {net heights} $track_points {
+    set x [track_x $net]
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    rect metal1 [expr {$x - 0.115}] [expr {$low - 0.16}] [expr {$x + 0.115}] [expr {$high + 0.16}]
+    lappend track_spans [list [dict get $track_index $net] $net [expr {$low - 0.16}] [expr {$high + 0.16}]]
+}
+
+# Check that no two nets share a track over the same heights
+set count [llength $track_spans]
+for {set i 0} {$i < $count} {incr i} {
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $track_spans $i] index net low high
+        lassign [lindex $track_spans $j] index_other net_other low_other high_other
+        if {$index == $index_other && $low < $high_other + 0.14 && $low_other < $high + 0.14} {
+            fail "tracks of $net and $net_other overlap on track $index"
+        }
+    }
+}
+
+# Check metal2 spacing between nets
+set count [llength $m2_shapes]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $m2_shapes $i] net x0 y0 x1 y1
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $m2_shapes $j] other u0 v0 u1 v1
+        if {$net ne $other && $x0 < $u1 + 0.14 && $u0 < $x1 + 0.14 && $y0 < $v1 + 0.14 && $v0 < $y1 + 0.14} {
+            fail [format "metal2 of %s and %s meet near (%.2f, %.2f)" $net $other $x0 $y0]
+        }
+    }
+}
+
+# Port labels on metal in the top cell
+foreach name $port_names {
+    if {$name in {busr buss}} {
+        set y [expr {$name eq "busr" ? $strip_top - 0.65 : $strip_bottom + 0.65}]
+        box [um 0.5] [um [expr {$y - 0.3}]] [um 1.5] [um [expr {$y + 0.3}]]
+        label $name c metal3
+    } else {
+        set x [track_x $name]
+        set heights [dict get $track_points $name]
+        set y [lindex [lsort -real $heights] 0]
+        box [um [expr {$x - 0.115}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.115}]] [um [expr {$y + 0.16}]]
+        label $name c metal1
+    }
+    port make
+}
+
+# Outline
+box 0 [um $strip_bottom] [um $strip_width] [um $strip_top]
+
+puts [format "colbuf: strip %.2f x %.2f um, %.0f um2" $strip_width $height [expr {$strip_width * $height}]]
+
+# Write the layout
+file mkdir build/layout
+select top cell
+gds write build/layout/colbuf.gds
+cd build/layout
+writeall force
+cd ../..
+if {$errors > 0} {
+    puts "colbuf: $errors errors, layout not usable"
+    exit 1
+}
+puts "colbuf: written to build/layout"
+quit -noprompt
