@@ -5,21 +5,27 @@ set strip_width 15.0
 set ring_right 7.0
 set device_gap 0.5
 set track_first 7.5
-set track_pitch 0.46
+set track_pitch 0.42
+set track_half 0.085
 set track_index {
-    pbias 0 vdd 1 osel 2 osel_b 3 pre 4
-    pre_b 5 busr 5 buss 5
-    park 6 inr 6 ins 6
-    xr 7 xs 7 tail 7
-    yr 8 ys 8 nbias 8
-    comr 9 coms 9 vbp 9
-    dr 10 ds 10
-    millr 11 mills 11 vcm 11
-    zr 12 zs 12
-    outr 13 outs 13
-    refr 14 refs 14
-    vss 15
+    pbias 0 vdd 1 osel 2 osel_b 4
+    outr 5 outs 5 tail 5
+    pre 6
+    pre_b 7 busr 7 buss 7
+    park 8 inr 8 ins 8
+    xr 9 xs 9 nbias 9
+    yr 10 ys 10 vbp 10
+    comr 11 coms 11
+    dr 12 ds 12
+    millr 13 mills 13 vcm 13
+    zr 14 zs 14
+    refr 15 refs 15
+    vss 16
 }
+
+# Extra tracks tied to a supply wherever its straps cross them, to keep the
+# output-select lines off each other
+set shield_index {vss 3}
 
 # One buffer from its output end inwards. Columns: name, kind, finger width,
 # length, fingers, drain, gate, source, body, options. A source on the body
@@ -31,13 +37,14 @@ set buffer {
     {xmop% p 16 0.15 1 out% osel_b bus% vdd body}
     {xmp% p 8 0.5 5 out% y% vdd vdd {}}
     {xmy% p 4 0.5 2 y% y% vdd vdd {}}
-    {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
-    {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
     {gap 2.0}
     {pair% A}
     {pair% B}
     {pair% B}
     {pair% A}
+    {gap 2.0}
+    {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
+    {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
     {gap 1.2}
     {xms% n 0.42 0.15 1 com% pre_b vss vss {}}
     {xm5% n 8 4 1 y% d% vss vss {}}
@@ -126,6 +133,18 @@ proc note_m2 {net x0 y0 x1 y1} {
         [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
+# Whether a metal2 box keeps clear of other nets
+proc m2_free {net x0 y0 x1 y1} {
+    global m2_shapes
+    foreach shape $m2_shapes {
+        lassign $shape other u0 v0 u1 v1
+        if {$net ne $other && $x0 < $u1 + 0.14 && $u0 < $x1 + 0.14 && $y0 < $v1 + 0.14 && $v0 < $y1 + 0.14} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Via from metal1 to metal2 with its pads, centred at x y; a wide pad
 # for gate bars, a tall one on stripes
 proc via1 {net x y {shape tall}} {
@@ -141,10 +160,17 @@ proc via1 {net x y {shape tall}} {
 
 # Metal2 strap from a point in a device to the net's track
 proc strap {net x y {shape tall}} {
-    global track_points
+    global track_points shield_index track_first track_pitch
     set tx [track_x $net]
     via1 $net $x $y $shape
     via1 $net $tx $y
+    if {[dict exists $shield_index $net]} {
+        set sx [expr {$track_first + [dict get $shield_index $net] * $track_pitch}]
+        if {$sx > $x + 0.4 && $sx < $tx} {
+            via1 $net $sx $y
+            dict lappend track_points "$net shield" $y
+        }
+    }
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
     note_m2 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
     dict lappend track_points $net $y
@@ -419,9 +445,16 @@ proc mim_group {name top bottom height y direction} {
     rect metal3 $mim_left [expr {$start - $direction * 0.2}] [expr {$mim_left + 14.4}] [expr {$end + $direction * 0.2}]
     rect metal4 [expr {$mim_left + 1.0}] $start [expr {$mim_left + 13.4}] $end
 
-    # Take the bottom plate down between the first two units
-    set gap_middle [expr {[lindex $edges 0 1] + $direction * $unit_gap / 2.0}]
-    stack3 $bottom $gap_middle
+    # Take the bottom plate down in the first gap that no strap crosses
+    set x [track_x $bottom]
+    foreach pair [lrange $edges 0 1] {
+        set gap_middle [expr {[lindex $pair 1] + $direction * $unit_gap / 2.0}]
+        if {[m2_free $bottom [expr {$x - 0.2}] [expr {$gap_middle - 0.2}] [expr {$x + 0.2}] [expr {$gap_middle + 0.2}]]} {
+            stack3 $bottom $gap_middle
+            return $end
+        }
+    }
+    fail "$name: every gap is crossed by a strap, so the bottom plate has no way down"
     return $end
 }
 
@@ -479,12 +512,18 @@ foreach side {r s} direction {-1 1} edge [list $strip_top $strip_bottom] {
 }
 
 # Tracks
-dict for {net heights} $track_points {
-    set x [track_x $net]
-    set low [tcl::mathfunc::min {*}$heights]
-    set high [tcl::mathfunc::max {*}$heights]
-    rect metal1 [expr {$x - 0.115}] [expr {$low - 0.16}] [expr {$x + 0.115}] [expr {$high + 0.16}]
-    lappend track_spans [list [dict get $track_index $net] $net [expr {$low - 0.16}] [expr {$high + 0.16}]]
+dict for {name heights} $track_points {
+    lassign $name net shield
+    if {$shield eq ""} {
+        set index [dict get $track_index $net]
+    } else {
+        set index [dict get $shield_index $net]
+    }
+    set x [expr {$track_first + $index * $track_pitch}]
+    set low [expr {[tcl::mathfunc::min {*}$heights] - 0.16}]
+    set high [expr {[tcl::mathfunc::max {*}$heights] + 0.16}]
+    rect metal1 [expr {$x - $track_half}] $low [expr {$x + $track_half}] $high
+    lappend track_spans [list $index $name $low $high]
 }
 
 # Check that no two nets share a track over the same heights
