@@ -5,37 +5,32 @@ set strip_width 15.0
 set ring_right 7.0
 set device_gap 0.5
 set track_first 7.5
-set track_pitch 0.42
+set track_pitch 0.40
 set track_half 0.085
 set track_index {
-    pbias 0 vdd 1 osel 2 osel_b 4
-    outr 5 outs 5 tail 5
-    pre 6
-    pre_b 7 busr 7 buss 7
-    park 8 inr 8 ins 8
+    pbias 0 vdd 1 osel_b 2
+    outr 3 outs 3
+    osel 4 inr 4 ins 4
+    busr 5 buss 5 tail 5
+    pre 6 pre_b 7 park 8
     xr 9 xs 9 nbias 9
     yr 10 ys 10 vbp 10
     comr 11 coms 11
     dr 12 ds 12
-    millr 13 mills 13 vcm 13
-    zr 14 zs 14
-    refr 15 refs 15
-    vss 16
+    millr 13 mills 13
+    vcm 14
+    zr 15 zs 15
+    refr 16 refs 16
+    vss 17
 }
-
-# Extra tracks tied to a supply wherever its straps cross them, to keep the
-# output-select lines off each other
-set shield_index {vss 3}
 
 # One buffer from its output end inwards. Columns: name, kind, finger width,
 # length, fingers, drain, gate, source, body, options. A source on the body
 # net is tied down to the ring; "body" adds a strap from the ring to its track.
 set buffer {
-    {xmon% n 4 0.15 1 out% osel bus% vss {}}
     {xmn% n 5 0.5 4 out% x% vss vss body}
     {gap 1.2}
-    {xmop% p 16 0.15 1 out% osel_b bus% vdd body}
-    {xmp% p 8 0.5 5 out% y% vdd vdd {}}
+    {xmp% p 8 0.5 5 out% y% vdd vdd body}
     {xmy% p 4 0.5 2 y% y% vdd vdd {}}
     {gap 2.0}
     {pair% A}
@@ -45,7 +40,9 @@ set buffer {
     {gap 2.0}
     {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
     {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
+    {xmop% p 16 0.15 1 out% osel_b bus% vdd {}}
     {gap 1.2}
+    {xmon% n 4 0.15 1 out% osel bus% vss {}}
     {xms% n 0.42 0.15 1 com% pre_b vss vss {}}
     {xm5% n 8 4 1 y% d% vss vss {}}
     {xm3% n 8 4 1 d% d% vss vss body}
@@ -56,6 +53,7 @@ set buffer {
     {xrz% res 0.35 0.7 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
 }
+
 
 # Shared bias between the two buffers
 set bias {
@@ -160,17 +158,10 @@ proc via1 {net x y {shape tall}} {
 
 # Metal2 strap from a point in a device to the net's track
 proc strap {net x y {shape tall}} {
-    global track_points shield_index track_first track_pitch
+    global track_points
     set tx [track_x $net]
     via1 $net $x $y $shape
     via1 $net $tx $y
-    if {[dict exists $shield_index $net]} {
-        set sx [expr {$track_first + [dict get $shield_index $net] * $track_pitch}]
-        if {$sx > $x + 0.4 && $sx < $tx} {
-            via1 $net $sx $y
-            dict lappend track_points "$net shield" $y
-        }
-    }
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
     note_m2 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$tx + 0.13}] [expr {$y + 0.16}]
     dict lappend track_points $net $y
@@ -512,18 +503,13 @@ foreach side {r s} direction {-1 1} edge [list $strip_top $strip_bottom] {
 }
 
 # Tracks
-dict for {name heights} $track_points {
-    lassign $name net shield
-    if {$shield eq ""} {
-        set index [dict get $track_index $net]
-    } else {
-        set index [dict get $shield_index $net]
-    }
-    set x [expr {$track_first + $index * $track_pitch}]
+dict for {net heights} $track_points {
+    set index [dict get $track_index $net]
+    set x [track_x $net]
     set low [expr {[tcl::mathfunc::min {*}$heights] - 0.16}]
     set high [expr {[tcl::mathfunc::max {*}$heights] + 0.16}]
     rect metal1 [expr {$x - $track_half}] $low [expr {$x + $track_half}] $high
-    lappend track_spans [list $index $name $low $high]
+    lappend track_spans [list $index $net $low $high]
 }
 
 # Check that no two nets share a track over the same heights
