@@ -5,7 +5,7 @@ set strip_width 15.0
 set ring_right 7.0
 set device_gap 0.5
 set track_first 7.5
-set track_pitch 0.40
+set track_pitch 0.38
 set track_half 0.085
 set track_index {
     pbias 0 vdd 1 osel_b 2
@@ -17,11 +17,12 @@ set track_index {
     yr 10 ys 10 vbp 10
     comr 11 coms 11
     dr 12 ds 12
-    millr 13 mills 13
+    millr 13 mills 13 stackr 13 stacks 13
     vcm 14
-    zr 15 zs 15
-    refr 16 refs 16
-    vss 17
+    counterr 15 counters 15
+    zr 16 zs 16
+    refr 17 refs 17
+    vss 18
 }
 
 # One buffer from its output end inwards. Columns: name, kind, finger width,
@@ -40,20 +41,22 @@ set buffer {
     {gap 2.0}
     {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
     {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
+    {xmcount%p p 4 1 1 counter% com% vdd vdd {}}
     {xmop% p 16 0.15 1 out% osel_b bus% vdd {}}
     {gap 1.2}
     {xmon% n 4 0.15 1 out% osel bus% vss {}}
+    {xmcount%n n 0.42 0.5 1 counter% com% vss vss {}}
     {xms% n 0.42 0.15 1 com% pre_b vss vss {}}
     {xm5% n 8 4 1 y% d% vss vss {}}
     {xm3% n 8 4 1 d% d% vss vss body}
     {xm4% n 8 4 1 x% d% vss vss {}}
     {xmd% n 0.42 0.15 1 d% pre_b vss vss {}}
-    {xmx% n 0.42 0.15 1 x% park vss vss {}}
+    {xmx% n 0.84 0.15 1 x% pre_b stack% vss {}}
+    {xmk% n 0.84 0.15 1 stack% park vss vss {}}
     {xmmil% n 2 0.15 1 x% pre mill% vss {}}
     {xrz% res 0.35 0.7 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
 }
-
 
 # Shared bias between the two buffers
 set bias {
@@ -71,10 +74,11 @@ set bias {
     {gap 1.2}
 }
 
-# Capacitor bands from each bus line inwards: net of the top plate, net of
-# the bottom plate, unit height
+# Capacitor units, 14 um wide but for the 7 um counter-charge unit, and
+# their spacing
 set miller_unit 29
 set hold_unit 23.5
+set counter_unit 7
 set unit_gap 1.0
 set group_gap 2.0
 set mim_left 0.3
@@ -405,10 +409,10 @@ proc stack {rows side cursor} {
 # puts the bottom plate's contact beside the unit, which would leave the
 # strip, so each unit is flattened and that contact cut off; the bottom
 # plates are joined in metal3 and taken down between the units instead.
-proc mim_unit {name height y} {
+proc mim_unit {name height y {width 14}} {
     global mim_left
     box [um $mim_left] [um [expr {$y - 0.2}]] [um $mim_left] [um [expr {$y - 0.2}]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 14 l $height
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $height
     select clear
     select cell $name
     flatten -doinplace $name
@@ -449,12 +453,49 @@ proc mim_group {name top bottom height y direction} {
     return $end
 }
 
+# Small unit after the Miller group with its top plate on the Miller bottom
+# plate, which is extended to a via just past the last Miller unit; returns
+# the far capacitor edge
+proc mim_counter {name top bottom size edge direction} {
+    global mim_left
+    set x [expr {$mim_left + 0.2 + $size / 2.0}]
+    set landing [expr {$edge + $direction * 0.75}]
+    rect metal3 $mim_left $edge [expr {$mim_left + 14.4}] [expr {$landing + $direction * 0.45}]
+    rect via3 [expr {$x - 0.16}] [expr {$landing - 0.16}] [expr {$x + 0.16}] [expr {$landing + 0.16}]
+    set near [expr {$edge + $direction * 2.6}]
+    set far [expr {$near + $direction * $size}]
+    mim_unit $name $size [expr {min($near, $far)}] $size
+    rect metal4 [expr {$x - 0.3}] [expr {$landing - $direction * 0.3}] [expr {$x + 0.3}] [expr {$near + $direction * 1.0}]
+
+    # Bottom plate out to the right, and down where no strap crosses
+    rect metal3 $mim_left [expr {$near - $direction * 0.2}] [expr {$mim_left + 14.4}] [expr {$far + $direction * 0.2}]
+    set tx [track_x $bottom]
+    for {set k 1} {$k < 2 * $size} {incr k} {
+        set y [expr {$near + $direction * $k * 0.5}]
+        if {[m2_free $bottom [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]]} {
+            stack3 $bottom $y
+            return $far
+        }
+    }
+    fail "$name: every height is crossed by a strap, so the bottom plate has no way down"
+    return $far
+}
+
 # Landing for a top plate: metal4 from the plate to a metal3 island clear of
 # every MIM, and down to the track
-proc mim_island {net edge direction} {
+proc mim_island {net edge direction limit} {
     global island_clearance
     set x [track_x $net]
     set y [expr {$edge + $direction * ($island_clearance + 0.3)}]
+
+    # Step away from the capacitor until no strap crosses the landing
+    while {![m2_free $net [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]]} {
+        set y [expr {$y + $direction * 0.5}]
+        if {$direction * ($limit - $y) < 0.6} {
+            fail "$net: no free place for the top plate's landing"
+            break
+        }
+    }
     stack3 $net $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -482,7 +523,7 @@ puts "colbuf: devices span [format %.2f [expr {-$device_bottom}]] um"
 
 # Bus lines and capacitor bands. The device stack hangs from y = 0; the
 # capacitor band is laid out from both ends of the strip.
-set mim_span [expr {2 * (3 * $miller_unit + 3 * $hold_unit + 4 * $unit_gap + $group_gap)}]
+set mim_span [expr {2 * (3 * $miller_unit + 3 * $hold_unit + 4 * $unit_gap + 2.6 + $counter_unit + $group_gap)}]
 set end_space [expr {0.15 + 1.0 + 0.3 + 0.6 + $island_clearance}]
 set center_space [expr {2 * $island_clearance + 2 * 0.6 + 0.4}]
 set height [expr {max(-$device_bottom + 2 * 0.6, $mim_span + 2 * $end_space + $center_space)}]
@@ -496,10 +537,11 @@ foreach side {r s} direction {-1 1} edge [list $strip_top $strip_bottom] {
     stack3 bus$side [expr {($bus_near + $bus_far) / 2.0}]
     set capacitor [expr {$bus_far + $direction * (0.3 + 0.6 + $island_clearance)}]
     set end [mim_group xcc$side z$side out$side $miller_unit $capacitor $direction]
-    mim_island z$side $capacitor [expr {-$direction}]
+    mim_island z$side $capacitor [expr {-$direction}] $bus_far
+    set end [mim_counter xcount$side out$side counter$side $counter_unit $end $direction]
     set capacitor [expr {$end + $direction * $group_gap}]
     set end [mim_group xcref$side ref$side vss $hold_unit $capacitor $direction]
-    mim_island ref$side $end $direction
+    mim_island ref$side $end $direction [expr {($strip_top + $strip_bottom) / 2.0}]
 }
 
 # Tracks
@@ -546,14 +588,11 @@ foreach name $port_names {
         set x [track_x $name]
         set heights [dict get $track_points $name]
         set y [lindex [lsort -real $heights] 0]
-        box [um [expr {$x - 0.115}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.115}]] [um [expr {$y + 0.16}]]
+        box [um [expr {$x - $track_half}]] [um [expr {$y - 0.16}]] [um [expr {$x + $track_half}]] [um [expr {$y + 0.16}]]
         label $name c metal1
     }
     port make
 }
-
-# Outline
-box 0 [um $strip_bottom] [um $strip_width] [um $strip_top]
 
 puts [format "colbuf: strip %.2f x %.2f um, %.0f um2" $strip_width $height [expr {$strip_width * $height}]]
 
