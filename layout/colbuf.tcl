@@ -17,10 +17,10 @@ set track_index {
     yr 10 ys 10 vbp 10
     comr 11 coms 11
     dr 12 ds 12
-    millr 13 mills 13 stackr 13 stacks 13
-    vcm 14
-    counterr 15 counters 15
-    zr 16 zs 16
+    counterr 13 counters 13
+    millr 14 mills 14 stackr 14 stacks 14
+    zr 15 zs 15
+    vcm 16
     refr 17 refs 17
     vss 18
 }
