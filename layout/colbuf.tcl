@@ -84,10 +84,10 @@ set group_gap 2.0
 set mim_left 0.3
 set island_clearance 1.34
 
-# Input pair rows: dummy, first device, second device, dummy
+# Input pair rows in the order A B B A: drain, gate, common source
 set pair_rows {
-    A {d% in% ref% x%}
-    B {x% ref% in% d%}
+    A {d% in% com%}
+    B {x% ref% com%}
 }
 
 # Port labels and their layers
@@ -308,11 +308,11 @@ proc mos {name kind w l nf drain gate source body options cursor} {
     return $bottom
 }
 
-# Common-centroid input pair row: dummy, first, second, dummy, with the
-# dummies shorted to the drains beside them
-proc pair_row {name nets cursor} {
+# Input pair row: dummy, two fingers of one device around its drain,
+# dummy. The dummies sit on the common source, gate included, so they add no
+# load to the drains.
+proc pair_row {name drain gate common cursor} {
     global ring_right
-    lassign $nets drain_first gate_first gate_second drain_second
     set w 10
     set l 1
     set ring [place $name sky130_fd_pr__pfet_01v8 [list w $w l $l nf 4 topc 1 botc 0 guard 1] $ring_right $cursor]
@@ -333,7 +333,7 @@ proc pair_row {name nets cursor} {
     lassign $stripes s0 s1 s2 s3 s4
     lassign $gates g0 g1 g2 g3
 
-    # Short each dummy to the drain beside it
+    # Short each dummy to the common source beside it
     rect metal1 [expr {$s0 - 0.115}] $low [expr {$s1 + 0.115}] $high
     rect metal1 [expr {$s0 - 0.115}] [expr {$high - 0.3}] [expr {$g0 + $pad_half}] [expr {$pad_low + 0.23}]
     rect metal1 [expr {$s3 - 0.115}] $low [expr {$s4 + 0.115}] $high
@@ -342,20 +342,17 @@ proc pair_row {name nets cursor} {
     # Common source to the well ring
     ring_metal $right $bottom $right $top
     ring_metal $left $bottom $right $bottom
-    rect metal1 [expr {$s2 - 0.115}] $bottom [expr {$s2 + 0.115}] $low
+    foreach x [list $s0 $s1 $s3 $s4] {
+        rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $low
+    }
 
-    # Gates: the first on its contact, the second raised over the ring
-    rect metal1 [expr {$g1 - $pad_half}] $pad_low [expr {$g1 + $pad_half}] [expr {$pad_low + 0.26}]
-    strap $gate_first [expr {$g1 + $pad_half - 0.16}] [expr {$pad_low + 0.13}] wide
-    set raised [expr {$pad_low + 0.6}]
-    rect metal1 [expr {$g2 - 0.13}] $pad_low [expr {$g2 + 0.13}] [expr {$raised + 0.16}]
-    strap $gate_second $g2 $raised
-
-    # Drains and the well
-    lassign [spread [expr {$low + 0.05}] [expr {$high - 0.05}] 3] y1 y2 y3
-    strap $drain_first $s1 $y1
-    strap $drain_second $s3 $y2
-    return [list $bottom $y3]
+    # Gate, drain and well
+    rect metal1 [expr {$g1 - $pad_half}] $pad_low [expr {$g2 + $pad_half}] [expr {$pad_low + 0.26}]
+    strap $gate [expr {$g2 + $pad_half - 0.16}] [expr {$pad_low + 0.13}] wide
+    lassign [spread [expr {$low + 0.05}] [expr {$high - 0.05}] 2] y1 y2
+    strap $drain $s2 $y1
+    strap $common $right $y2
+    return $bottom
 }
 
 # Poly resistor from the kit's generator, its ring on the body net
@@ -391,10 +388,9 @@ proc stack {rows side cursor} {
         }
         set joined 1
         if {[string match pair* [lindex $row 0]]} {
-            set nets [string map [list % $side] [dict get $pair_rows $kind]]
             set name "xmpair${side}[incr ::pair_count]"
-            lassign [pair_row $name $nets $cursor] cursor y
-            strap com$side $::ring_right $y
+            set nets [string map [list % $side] [dict get $pair_rows $kind]]
+            set cursor [pair_row $name {*}$nets $cursor]
         } elseif {$kind eq "res"} {
             lassign $row name kind w l nf first second source body
             set cursor [resistor $name $l $first $second $body $cursor]
