@@ -18,7 +18,7 @@ set track_index {
     comr 11 coms 11
     dr 12 ds 12
     counterr 13 counters 13
-    millr 14 mills 14 stackr 14 stacks 14
+    millr 14 mills 14 stackr 14 stacks 14 countr 14 counts 14
     zr 15 zs 15
     vcm 16
     refr 17 refs 17
@@ -42,10 +42,12 @@ set buffer {
     {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
     {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
     {xmcount%p p 4 1 1 counter% com% vdd vdd {}}
+    {xmcount%q p 1 0.15 1 counter% pre vdd vdd {}}
     {xmop% p 16 0.15 1 out% osel_b bus% vdd {}}
     {gap 1.2}
     {xmon% n 4 0.15 1 out% osel bus% vss {}}
-    {xmcount%n n 0.42 0.5 1 counter% com% vss vss {}}
+    {xmcount%n n 0.42 0.5 1 counter% com% count% vss {}}
+    {xmcount%m n 0.42 0.15 1 count% pre vss vss {}}
     {xms% n 0.42 0.15 1 com% pre_b vss vss {}}
     {xm5% n 8 4 1 y% d% vss vss {}}
     {xm3% n 8 4 1 d% d% vss vss body}
@@ -53,7 +55,7 @@ set buffer {
     {xmd% n 0.42 0.15 1 d% pre_b vss vss {}}
     {xmx% n 0.84 0.15 1 x% pre_b stack% vss {}}
     {xmk% n 0.84 0.15 1 stack% park vss vss {}}
-    {xmmil% n 2 0.15 1 x% pre mill% vss {}}
+    {xmmil% n 8 0.15 1 x% pre mill% vss {}}
     {xrz% res 0.35 0.7 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
 }
@@ -90,7 +92,7 @@ set pair_rows {
     B {x% ref% com%}
 }
 
-# Port labels and their layers
+# Ports, labelled on metal
 set port_names {inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd vss}
 
 # ---------------------------------------------------------------------------
