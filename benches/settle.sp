@@ -18,6 +18,7 @@ buffer pair settling at the bus hand-over
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/dsh.spice
 .include $ROOT/circuits/seldrv.spice
+.include $ROOT/circuits/vcmbuf.spice
 
 * supply with its own impedance
 vsupply supply 0 {vdd}
