@@ -53,7 +53,7 @@ xbuss buss buss_far 0 busline
 
 .control
 set num_threads=1
-save pre osel vdd vpair#branch busr buss
+save pre osel vdd vpair#branch busr buss outr inr outs ins
 * Tight tolerances, so that the off current is not buried in solver noise.
 option abstol=1e-15 vntol=1e-9
 tran 0.5n 14u 6.8u 5n
@@ -74,5 +74,16 @@ let active_ma = active*1e3
 let off_ua = off*1e6
 echo "active_ma = $&active_ma"
 echo "off_ua = $&off_ua"
+
+* lowest hold plate from gate-off to the end of the run
+meas tran outr_min min v(outr) from=gated_at to=14u
+meas tran inr_min min v(inr) from=gated_at to=14u
+meas tran outs_min min v(outs) from=gated_at to=14u
+meas tran ins_min min v(ins) from=gated_at to=14u
+let plate_floor_v = min(outr_min, inr_min)
+let plate_floor_v = min(plate_floor_v, outs_min)
+let plate_floor_v = min(plate_floor_v, ins_min)
+echo "power: lowest plates outr $&outr_min, inr $&inr_min, outs $&outs_min, ins $&ins_min V"
+echo "plate_floor_v = $&plate_floor_v"
 .endc
 .end

@@ -23,6 +23,11 @@ xhold col 0 vdd 0 0 vdd 0 vcm vbp loopr inr loops ins vdd 0 dsh
 * buffer pair
 xbuffer inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd 0 colbuf
 
+* Each buffer's own reference floats on its capacitor while the pair is
+* awake, so very large inductors hold it at vcm for the operating point.
+lrefr vcm xbuffer.refr 1e10
+lrefs vcm xbuffer.refs 1e10
+
 * bus loads on the far side of the output switches
 rwirer busr loadr sky130_fd_pr__res_generic_m3 w=1 l=500
 rwires buss loads sky130_fd_pr__res_generic_m3 w=1 l=500

@@ -18,14 +18,30 @@ xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=6 as=6 pd=21.
 xmnoff nbias pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xmpoff pbias pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
+* park, high while the pair is off
+* pre_b rises before pre falls, so the output pull-downs wait for this inverted
+* pre and open the Miller switches first.
+xmparkp park pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xmparkn park pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+
 * reset buffer: tail and input pair
 xmtailr comr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 * 6:1 from the pfet diode, 60 uA, for input gm against noise and for slew into the larger Cc
 xm1r dr inr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * 40 um2 for offset, body on its own well at the tail node to avoid body effect at 1.71 V
-xm2r xr vcm comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * The inputs stay at 40 um, because at 80 um their gate charge shifts every held
 * level at wake by about 0.13 V.
+
+* reset buffer: local reference
+* The non-inverting input takes its gate charge at wake from its own
+* capacitor, not from the shared vcm. Sized like the hold capacitor, so both
+* inputs move together and the common shift at wake cancels.
+xmrefr refr pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+* samples vcm while the pair is off, opens at wake
+xcrefr1 refr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcrefr2 refr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcrefr3 refr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
 
 * reset buffer: mirror load and pull-up control
 xm3r dr dr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -45,17 +61,39 @@ xmnr outr xr vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=4
 * driven straight from the first stage, one gate-source drop from vss
 
 * reset buffer: Miller compensation
-xrzr xr zr vss sky130_fd_pr__res_high_po_0p35 l=0.7
+xmmilr xr pre millr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=4.8 as=4.8 pd=17.2 ps=17.2
+* Opens the Miller path at gate-off before xr is pulled down, so the output
+* and both plates of the hold capacitor are left where they were.
+xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.7
 * about 1.7 kohm, above 1/gm of the output nfet, moves the zero into the left half-plane
-xccr zr outr sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* 2.45 pF, which sets the integrated noise. 3.5 pF misses settling at ss and 85 C.
+xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
+xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
+xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
+* 2.48 pF in three units that fit the pitch, which sets the integrated noise.
+* 3.5 pF misses settling at ss and 85 C.
 
 * reset buffer: gating, every output gate to its rail
-xmsr comr pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
-* holds the tail node at vcm, where both input devices are off
+xmsr comr pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+* holds the tail node at vss, where both input devices are off and vcm sees nothing
 xmdr dr pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
-xmxr xr pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xmxr xr pre_b stackr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=2.84 ps=2.84
+xmkr stackr park vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=2.84 ps=2.84
+* The stack lets go of xr on pre_b at wake, before the Miller switch closes,
+* and pulls it down on park at gate-off, after the switch has opened.
 xmgr yr pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+
+* reset buffer: counter-charge on the output
+* When the tail node falls at gate-off, the input device's gate charge drags
+* the floating output and both hold plates down by up to 0.8 V. A NAND of pre
+* and the tail node puts that charge back through a small capacitor: it rises
+* with the falling pre, and at wake it falls only once the tail node is up.
+xmcountrp counterr comr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xmcountrq counterr pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmcountrn counterr comr countr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xmcountrm countr pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+* tail input as long as the input devices, so its threshold tracks theirs
+xcountr outr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 0.1 pF
 
 * reset buffer: output switch
 * A transmission gate, because an nfet alone barely conducts at 0.85 V at ss and -20 C.
@@ -67,7 +105,13 @@ xmopr outr osel_b busr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=9.6 as=9.6 pd=
 * signal buffer: tail and input pair
 xmtails coms pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xm1s ds ins coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm2s xs vcm coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* signal buffer: local reference
+xmrefs refs pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xcrefs1 refs vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcrefs2 refs vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcrefs3 refs vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
 
 * signal buffer: mirror load and pull-up control
 xm3s ds ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -80,14 +124,25 @@ xmps outs ys vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 
 xmns outs xs vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 
 * signal buffer: Miller compensation
-xrzs xs zs vss sky130_fd_pr__res_high_po_0p35 l=0.7
-xccs zs outs sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xmmils xs pre mills vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.7
+xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
+xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
+xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 
 * signal buffer: gating
-xmss coms pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xmss coms pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xmds ds pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
-xmxs xs pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xmxs xs pre_b stacks vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=2.84 ps=2.84
+xmks stacks park vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=2.84 ps=2.84
 xmgs ys pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+
+* signal buffer: counter-charge on the output
+xmcountsp counters coms vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xmcountsq counters pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmcountsn counters coms counts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xmcountsm counts pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xcounts outs counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * signal buffer: output switch
 xmons outs osel buss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2

@@ -3,17 +3,21 @@
 .subckt dsh col shr shr_b shr_e shs shs_b shs_e vcm clamp outr inr outs ins vdd vss
 
 * reset branch: sampling resistor and switch
-xrr col ar vss sky130_fd_pr__res_high_po_0p35 l=205
-* About 205 kohm. The left plate also carries the gated buffer's output node and
-* Miller capacitor, about 4.9 pF in all, so tau is 1.0 us at typical and 0.8 us
-* at low res and cap.
+xrr col ar vss sky130_fd_pr__res_high_po_0p35 l=430
+* About 430 kohm. The left plate also carries the gated buffer's output node,
+* about 3 pF in all with the hold capacitor, so tau is 1.0 us at typical and
+* 0.8 us at low res and cap. The buffer's Miller capacitor is switched off
+* this plate while the pair is off.
 xmtnr ar shr outr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmtpr ar shr_b outr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * small gate, because the resistor sets tau and the vcm switch opens first
 
 * reset branch: hold capacitor and vcm switch
-xcr inr outr sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* 2 pF, top plate on the op-amp input, which is the sensitive node
+xcr1 inr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcr2 inr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcr3 inr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+* 2 pF in three units that fit the pitch, top plate on the op-amp input,
+* which is the sensitive node
 xmvr inr shr_e vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 * minimum size, least junction on the inverting input
 
@@ -50,12 +54,14 @@ xmin off sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=
 xmcl cgate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * signal branch: sampling resistor and switch
-xrs col as vss sky130_fd_pr__res_high_po_0p35 l=205
+xrs col as vss sky130_fd_pr__res_high_po_0p35 l=430
 xmtns as shs outs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmtps as shs_b outs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * signal branch: hold capacitor and vcm switch
-xcs ins outs sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcs1 ins outs sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcs2 ins outs sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcs3 ins outs sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
 xmvs ins shs_e vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
 .ends dsh
