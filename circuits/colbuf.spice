@@ -61,11 +61,14 @@ xmnr outr xr vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=4
 * driven straight from the first stage, one gate-source drop from vss
 
 * reset buffer: Miller compensation
-xmmilr xr pre millr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xmmilr xr pre millr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=9.6 as=9.6 pd=33.2 ps=33.2
 * Opens the Miller path at gate-off before xr is pulled down, so the output
-* and both plates of the hold capacitor are left where they were.
-xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.7
-* about 1.7 kohm, above 1/gm of the output nfet, moves the zero into the left half-plane
+* and both plates of the hold capacitor are left where they were. Low Vt and
+* wide, because xr sits near 0.8 V and a regular switch at ss and -20 C adds
+* enough resistance to the zero to miss settling.
+xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.35
+* With the switch about 1 kohm, above 1/gm of the output nfet, which moves
+* the zero into the left half-plane.
 xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
@@ -82,18 +85,21 @@ xmkr stackr park vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=
 * and pulls it down on park at gate-off, after the switch has opened.
 xmgr yr pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
-* reset buffer: counter-charge on the output
-* When the tail node falls at gate-off, the input device's gate charge drags
-* the floating output and both hold plates down by up to 0.8 V. A NAND of pre
-* and the tail node puts that charge back through a small capacitor: it rises
-* with the falling pre, and at wake it falls only once the tail node is up.
+* reset buffer: counter-charge on both inputs
+* At wake the input devices' gate charge lifts both inputs by about 85 mV,
+* which leaves the tail out of saturation at 1.71 V. At gate-off the same
+* charge leaves again and drags the floating output and both hold plates down
+* by up to 0.8 V. A NAND of pre and the tail node returns that charge through
+* a small capacitor on each input: it rises with the falling pre, and at wake
+* it falls only once the tail node is up.
 xmcountrp counterr comr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
 xmcountrq counterr pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmcountrn counterr comr countr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xmcountrm countr pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 * tail input as long as the input devices, so its threshold tracks theirs
-xcountr outr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* about 0.1 pF
+xcountinr inr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcountrefr refr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 0.1 pF each, the gate charge over vdd
 
 * reset buffer: output switch
 * A transmission gate, because an nfet alone barely conducts at 0.85 V at ss and -20 C.
@@ -124,8 +130,8 @@ xmps outs ys vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 
 xmns outs xs vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 
 * signal buffer: Miller compensation
-xmmils xs pre mills vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=4.8 as=4.8 pd=17.2 ps=17.2
-xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.7
+xmmils xs pre mills vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.35
 xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
@@ -137,12 +143,13 @@ xmxs xs pre_b stacks vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=
 xmks stacks park vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=2.84 ps=2.84
 xmgs ys pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
-* signal buffer: counter-charge on the output
+* signal buffer: counter-charge on both inputs
 xmcountsp counters coms vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
 xmcountsq counters pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmcountsn counters coms counts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xmcountsm counts pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
-xcounts outs counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcountins ins counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcountrefs refs counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * signal buffer: output switch
 xmons outs osel buss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2
