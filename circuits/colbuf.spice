@@ -61,11 +61,12 @@ xmnr outr xr vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=4
 * driven straight from the first stage, one gate-source drop from vss
 
 * reset buffer: Miller compensation
-xmmilr xr pre millr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xmmilr xr pre millr vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=19.2 as=19.2 pd=65.2 ps=65.2
 * Opens the Miller path at gate-off before xr is pulled down, so the output
-* and both plates of the hold capacitor are left where they were. Low Vt and
-* wide, because xr sits near 0.8 V and a regular switch at ss and -20 C adds
-* enough resistance to the zero to miss settling.
+* and both plates of the hold capacitor are left where they were. Wide,
+* because xr sits near 0.8 V, and a narrow switch at ss adds enough resistance
+* to the zero to miss settling. Not low Vt, because its leakage while off
+* runs through the Miller capacitor into the sampling plate.
 xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.35
 * With the switch about 1 kohm, above 1/gm of the output nfet, which moves
 * the zero into the left half-plane.
@@ -130,7 +131,7 @@ xmps outs ys vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 
 xmns outs xs vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 
 * signal buffer: Miller compensation
-xmmils xs pre mills vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xmmils xs pre mills vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=19.2 as=19.2 pd=65.2 ps=65.2
 xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.35
 xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
