@@ -18,10 +18,15 @@ xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=6 as=6 pd=21.
 xmnoff nbias pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xmpoff pbias pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
-* park, high while the pair is off
-* pre_b rises before pre falls, so the output pull-downs wait for this inverted
-* pre and open the Miller switches first.
-xmparkp park pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+* Miller switch gate and park, both high while the pair is off
+* At gate-off the Miller switches open on the fast millgate, and the output
+* pull-downs wait for the slower park, so xr falls only once its Miller path
+* is open. pre_b alone cannot drive the Miller switches, because its edge
+* then leads pre and the tail node falls before the counter-charge rises.
+xmmillp millgate pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmmilln millgate pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmparkp park pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+* long, for a rise about a nanosecond behind millgate
 xmparkn park pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
 * reset buffer: tail and input pair
@@ -61,15 +66,19 @@ xmnr outr xr vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=4
 * driven straight from the first stage, one gate-source drop from vss
 
 * reset buffer: Miller compensation
-xmmilr xr pre millr vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=19.2 as=19.2 pd=65.2 ps=65.2
+xmmilr1 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmilr2 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmilr3 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmilr4 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 * Opens the Miller path at gate-off before xr is pulled down, so the output
-* and both plates of the hold capacitor are left where they were. Wide,
-* because xr sits near 0.8 V, and a narrow switch at ss adds enough resistance
-* to the zero to miss settling. Not low Vt, because its leakage while off
-* runs through the Miller capacitor into the sampling plate.
+* and both plates of the hold capacitor are left where they were. The Miller
+* capacitor then floats with the output and follows the next sample down or
+* up. A pfet is used because an nfet conducts once that floating side falls
+* below ground, and its current then pulls the sampling plate through the
+* capacitor. Low Vt and four units wide, because xr sits near 0.8 V.
 xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.35
-* With the switch about 1 kohm, above 1/gm of the output nfet, which moves
-* the zero into the left half-plane.
+* about 1.3 kohm, and 1.5 kohm with the switch, above 1/gm of the output nfet,
+* which moves the zero into the left half-plane
 xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
@@ -131,7 +140,10 @@ xmps outs ys vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 
 xmns outs xs vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 
 * signal buffer: Miller compensation
-xmmils xs pre mills vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=19.2 as=19.2 pd=65.2 ps=65.2
+xmmils1 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmils2 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmils3 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmils4 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.35
 xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
 xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29

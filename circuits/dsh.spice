@@ -4,7 +4,7 @@
 
 * reset branch: sampling resistor and switch
 xrr col ar vss sky130_fd_pr__res_high_po_0p35 l=430
-* About 430 kohm. The left plate also carries the gated buffer's output node,
+* About 480 kohm. The left plate also carries the gated buffer's output node,
 * about 3 pF in all with the hold capacitor, so tau is 1.0 us at typical and
 * 0.8 us at low res and cap. The buffer's Miller capacitor is switched off
 * this plate while the pair is off.
