@@ -3,11 +3,10 @@
 .subckt dsh col shr shr_b shr_e shs shs_b shs_e vcm clamp outr inr outs ins vdd vss
 
 * reset branch: sampling resistor and switch
-xrr col ar vss sky130_fd_pr__res_high_po_0p35 l=430
-* About 480 kohm. The left plate also carries the gated buffer's output node,
-* about 3 pF in all with the hold capacitor, so tau is 1.0 us at typical and
-* 0.8 us at low res and cap. The buffer's Miller capacitor is switched off
-* this plate while the pair is off.
+xrr col ar vss sky130_fd_pr__res_high_po_0p35 l=510
+* About 570 kohm, so tau is 1.0 us at typical and 0.8 us at low res and cap.
+* The left plate carries little more than the hold capacitor, because the
+* gated buffer's Miller capacitor floats with it while the pair is off.
 xmtnr ar shr outr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmtpr ar shr_b outr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * small gate, because the resistor sets tau and the vcm switch opens first
@@ -34,7 +33,7 @@ xmc2 cgate vcm csrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.25 as=0.25 pd=2 
 xmc3 cdiode cdiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
 xmc4 cgate cdiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
 xmcs outr cgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-* sinks the 2 to 4 uA that a saturated column drives through the resistor
+* sinks the 0.8 to 1.6 uA that a saturated column drives through the resistor
 xccl cgate outr sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * Miller capacitor, keeps the clamp loop from ringing
 xmcr cgate shr_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
@@ -54,7 +53,7 @@ xmin off sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=
 xmcl cgate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * signal branch: sampling resistor and switch
-xrs col as vss sky130_fd_pr__res_high_po_0p35 l=430
+xrs col as vss sky130_fd_pr__res_high_po_0p35 l=510
 xmtns as shs outs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmtps as shs_b outs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
