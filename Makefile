@@ -38,9 +38,11 @@ chain: build
 corners: build
 	signoff sim signoff/ascolgate.toml chain --corner $(CORNERS) --samples 0 -j $(JOBS)
 
-# Run the channel and the offset bench with 30 fixed-seed mismatch samples
-mc: build
-	signoff sim signoff/ascolgate.toml chain offset --corner tt --samples 30 -j $(JOBS)
+# Run the offset bench with 30 fixed-seed mismatch samples at three corners,
+# and the channel with 10 at typical
+mc: build layout
+	signoff sim signoff/ascolgate.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mc-offset
+	signoff sim benches/records.toml chain --corner tt --samples 10 -j $(JOBS) --out $(BUILD)/signoff/mc-chain
 
 # Record the buffer range and wake runs and the pixel levels
 range:
@@ -65,7 +67,7 @@ offset-200: build
 	signoff sim signoff/ascolgate.toml offset --corner tt --samples 200 -j $(JOBS)
 
 crossings:
-	signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability vcm_loop vcm_shift power --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # Draw the buffer pair in Magic. The log keeps Magic's own chatter; the
 # script's progress lines are printed.
