@@ -74,14 +74,16 @@ vosel osel 0 {vdd}
 vosel_b osel_b 0 0
 xhold_read col_idle open open_b open open open_b open vcm clamp read_outr read_inr read_outs read_ins vdd 0 dsh
 xbuffer read_inr read_ins read_outr read_outs vcm busr buss pre pre_b osel osel_b vbp vdd 0 colbuf
-* Each buffer's own reference floats on its capacitor while the pair is
-* awake, so very large inductors hold it at vcm for the operating point.
-lrefr vcm xbuffer.refr 1e10
-lrefs vcm xbuffer.refs 1e10
 lr read_outr held_r 1e10
 vheld_r held_r read_inr 0.2
 ls read_outs held_s 1e10
 vheld_s held_s read_ins 0.2
+
+* Each buffer's own reference floats on its capacitor while the pair is
+* awake, so very large inductors hold it at vcm for the operating point.
+lrefr vcm xbuffer.refr 1e10
+lrefs vcm xbuffer.refs 1e10
+
 xbusr busr 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbuss buss 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
