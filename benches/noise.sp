@@ -217,8 +217,27 @@ let follower_uv = $follower_result
 let bias_uv = $bias_result
 let flicker_uv = $flicker_result
 let vcm_uv = $vcm_result
+set buffer_result = "$&buffer_uv"
 
-let total_uv = sqrt(ctia_uv^2 + ktc_uv^2 + follower_uv^2 + bias_uv^2 + vcm_uv^2 + flicker_uv^2 + buffer_uv^2)
+* Each buffer samples its own reference from vcm when the pair wakes, through
+* its own switch, so the two references add their kTC to the difference.
+noise v(xgated.refr,vcm) vdet dec 20 1 1g
+setplot noise5
+let reference_var = integ(onoise_spectrum^2)
+let reference_uv = 1e6 * sqrt(2 * reference_var[length(reference_var) - 1])
+if reference_uv < 10
+  echo "error: the sampled reference makes no noise"
+  quit 1
+end
+let ctia_uv = $ctia_result
+let ktc_uv = $ktc_result
+let follower_uv = $follower_result
+let bias_uv = $bias_result
+let flicker_uv = $flicker_result
+let vcm_uv = $vcm_result
+let buffer_uv = $buffer_result
+
+let total_uv = sqrt(ctia_uv^2 + ktc_uv^2 + follower_uv^2 + bias_uv^2 + vcm_uv^2 + flicker_uv^2 + buffer_uv^2 + reference_uv^2)
 echo "ctia_uv = $&ctia_uv"
 echo "ktc_uv = $&ktc_uv"
 echo "follower_uv = $&follower_uv"
@@ -226,6 +245,7 @@ echo "bias_uv = $&bias_uv"
 echo "vcm_uv = $&vcm_uv"
 echo "flicker_uv = $&flicker_uv"
 echo "buffer_uv = $&buffer_uv"
+echo "reference_uv = $&reference_uv"
 echo "total_uv = $&total_uv"
 .endc
 .end
