@@ -169,7 +169,11 @@ Review of the first cut
        at tt), and the live pair's lines follow ``vcm`` one for one. With a
        25 uA class of ``vcm`` source standing in, settling reached 3.60 mV
        at tt and 4.87 mV at ss_cold.
-     - FIX_V1
+     - Each buffer's non-inverting input sits on its own reference, three
+       hold-sized capacitor units sampled from ``vcm`` while the pair is off,
+       and the tails park on ``vss``. The wake's gate charge then comes from
+       that reference, and a counter-charge capacitor on each input returns
+       it, so the inputs stay at ``vcm`` and ``vcm`` sees no scan.
      - ``settle`` and ``glitch`` at every corner with ``vcmbuf`` in place
    * - V2
      - serious
@@ -177,7 +181,9 @@ Review of the first cut
        floats on the Miller capacitor, which drives the plates of the column
        just read to -0.49 V (``outr``) and -0.60 V (``ins``) at tt, so their
        junctions forward-bias into the substrate.
-     - FIX_V2
+     - A low-Vt pfet switch in each Miller path opens on a fast local inverter
+       of ``pre``, and the first-stage pull-down waits for a slower one, so
+       the output and both plates stay where the read left them.
      - ``power`` prints ``plate_floor_v``; the own row ``plate_floor``
        (at least -0.2 V at every corner)
    * - V3
@@ -185,14 +191,18 @@ Review of the first cut
      - A sample closing draws up to 154 pC a bank from ``vcm``, and a bench
        whose plates start from the operating point cannot see the charge
        that restores the plates that a read left.
-     - FIX_V3
+     - The ``vcm_shift`` bench and the chain start every plate from the level
+       that a completed read leaves, and ``vcmbuf`` is sized on both row
+       orders.
      - ``vcm_shift`` with both row orders at every corner; the own row
        ``vcm_shift`` (at most 100 uV)
    * - V4
      - serious
      - ``vcm`` at 0.5 mA a bank sets the line's power: 7.14 mA (12.9 mW,
        about 2.5 nJ a column read) for a 640-column line at tt.
-     - FIX_V4
+     - ``vcmbuf``, a class-AB buffer of about 20 uA quiescent that sources or
+       sinks well over 150 uA, replaces the 0.5 mA source, and ``bias`` gives
+       it a 1 uA reference.
      - ``power`` prints ``bias_ua``; the own row ``bias_current`` (at most
        50 uA at every corner); ``vcm_loop`` for the source's stability
    * - V5

@@ -192,3 +192,78 @@ vcm reference twice its current
 A 0.42 um wide pfet copy of the 4/1 ``vbp`` diode carries about twice its
 W/L share, so the reference meant for 1 uA drew 2 uA and sat at 0.54 V. It
 is now 0.42/2 into 270 kohm, about 1 uA and 0.25 V at tt.
+
+Floating output dragged at gate-off
+-----------------------------------
+
+With the Miller path opened and the tails parked on ``vss``, the falling
+tail node took the input devices' gate charge out of the floating output
+and both plates, and ``ins`` reached -0.44 V at tt. A small capacitor on
+each input, driven by a NAND of ``pre`` and the tail node, now returns that
+charge. Driven from the inverted ``pre`` alone, it fell about 20 ns before
+the tail rose at wake and sent ``ins`` to -0.35 V, so the NAND falls only
+once the tail node is up.
+
+Settling lost to the Miller switch at ss
+----------------------------------------
+
+A narrow nfet in the Miller path added several kohm to the nulling resistor
+at ss, because the first-stage output sits near 0.8 V, and settling reached
+6.85 mV at ss_cold. Returning the gate charge on the inputs rather than on
+the output kept the inputs at ``vcm`` instead of 85 mV above it, which gave
+the tail its headroom back at 1.71 V. With a wide switch and a shorter
+nulling resistor, settling is back to 0.85 mV at ss_cold.
+
+Miller switch conducting from a floating plate
+----------------------------------------------
+
+While the pair is off, the Miller capacitor floats with the output and
+follows the next sample. A low-Vt nfet switch leaked through it into the
+sampling plate (ratio error 1.49 % at tt), and a regular nfet turned on
+whenever the floating side fell below ground after a high level, so the
+sample settled with a 2.4 us tail (ratio error 8.4 % at ss_cold, INL 0.80 %
+at tt). The switch is now a set of low-Vt pfets, whose junctions sit in the
+n-well.
+
+Miller path opened after the pull-down
+--------------------------------------
+
+Driven from ``pre_b``, the pfet Miller switch slowed ``pre_b`` enough that
+the path opened after the first-stage pull-down, and the lowest plate was
+-0.22 V at ff_hot. A fast local inverter of ``pre`` (``millgate``) now opens
+the path, and a slower one (``park``) releases the pull-down, so the lowest
+plate is +0.03 V at ff_hot.
+
+Reference undefined at the operating point
+------------------------------------------
+
+With the pair awake at DC, gmin pulled each buffer's floating reference to
+about 4 mV, and the stability bench read a loop of 60 dB and 1.9 MHz. The
+AC benches hold each reference at ``vcm`` through a very large inductor.
+
+Noise after the Miller capacitor left the sampling plate
+--------------------------------------------------------
+
+Once the Miller capacitor no longer loads the left plate while sampling,
+the sampling time constant fell to about 0.55 us, and the noise estimate
+rose to 471 uV at ff_hot. The sampling resistors were lengthened from 205 to
+510 um, which restores tau to 0.81 us at ff_hot and 0.96 us at tt.
+
+MIM units wider than the generator's outline
+--------------------------------------------
+
+The kit's MIM generator puts the bottom-plate contact beside the unit, so a
+14 um unit is drawn 15.86 um wide, more than the pitch. The layout script
+flattens each unit and cuts that strip off, joins the bottom plates in
+metal3 and takes the top plates through metal4 to a landing 1.34 um from
+any MIM.
+
+Output-select line too heavy in the first drawing
+-------------------------------------------------
+
+In the first drawing ``osel`` carried 73 fF of wire and 28 fF to ``osel_b``,
+and the settling script refused the ss_cold run because output-select
+lasted 93.6 ns against 105 ns of wake. The output switches now sit next to
+the bias, and ``osel`` carries 26 fF. ``pbias`` also coupled 23 fF to ``pre``
+on a neighbouring track and moved settling to 2.0 mV at tt, so it now runs
+beside ``vdd``.
