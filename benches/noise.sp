@@ -140,13 +140,13 @@ foreach d xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm11 xm12
   let bias_white = bias_white + total - part
   let flicker = flicker + part
 end
-foreach d xm8 xm9 xm10 xm13
+foreach d xm8 xm9 xm10
   let total = onoise.m.xbias.{$d}.msky130_fd_pr__pfet_01v8^2
   let part = onoise.m.xbias.{$d}.msky130_fd_pr__pfet_01v8.1overf^2
   let bias_white = bias_white + total - part
   let flicker = flicker + part
 end
-foreach d xr1.rbody xr1.rhead xr2.x0.rbody xr2.x0.rhead
+foreach d xr1.rbody xr1.rhead xr2.x0.rbody xr2.x0.rhead xr3.x0.rbody xr3.x0.rhead
   let bias_white = bias_white + onoise_r.xbias.{$d}_thermal^2
   let flicker = flicker + onoise_r.xbias.{$d}_1overf^2
 end

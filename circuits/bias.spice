@@ -32,9 +32,12 @@ xm11 vbn_ctia vbn_ctia vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=18.56 as=18.5
 xm12 vss vbn_ctia vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=5.8 as=5.8 pd=21.16 ps=21.16
 * MOS decoupling
 
-* vcm reference, about 1 uA into 270 kohm, filtered by 9 pF
-xm13 vcmref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
-xr2 vcmref vss vss sky130_fd_pr__res_high_po_0p35 l=270
+* vcm reference, a divider from the supply, filtered by 9 pF
+* A ratio of two poly resistors holds 0.25 V within the supply's 5 % at every
+* corner, where a current into one resistor moved it from 0.18 to 0.33 V with
+* the sheet resistance. About 1 uA.
+xr3 vdd vcmref vss sky130_fd_pr__res_high_po_0p35 l=1550
+xr2 vcmref vss vss sky130_fd_pr__res_high_po_0p35 l=250
 xc1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -28,7 +28,7 @@ xmx p b vss vss sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.36 as=0.36 pd=2.4 ps=2
 xmd p p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xmp vcm p vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=15.08 as=15.08 pd=54.16 ps=54.16
 
-* decoupling, about 240 pF
+* decoupling, about 340 pF
 * Pfets with gate on vcm and well on vss work in accumulation at 0.25 V, at
 * three times the density of MIM. This load alone keeps the loop stable when
 * no bank hangs on vcm.
@@ -50,5 +50,13 @@ xc15 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps
 xc16 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
 xc17 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
 xc18 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc19 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc20 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc21 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc22 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc23 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc24 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc25 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
+xc26 vss vcm vss vss sky130_fd_pr__pfet_01v8 w=100 l=20 ad=58 as=58 pd=201.16 ps=201.16
 
 .ends vcmbuf
