@@ -267,3 +267,23 @@ lasted 93.6 ns against 105 ns of wake. The output switches now sit next to
 the bias, and ``osel`` carries 26 fF. ``pbias`` also coupled 23 fF to ``pre``
 on a neighbouring track and moved settling to 2.0 mV at tt, so it now runs
 beside ``vdd``.
+
+vcm moving with the sheet resistance
+------------------------------------
+
+The first low-power reference put about 1 uA from a ``vbp`` copy into one
+270 kohm poly resistor, so ``vcm`` followed the sheet resistance, from
+0.176 V at ss, 85 C with low passives to 0.328 V at ff, -20 C with high
+passives, and at the latter the ``vcm`` source's quiescent current rose to
+26.2 uA, above its 25 uA budget. The reference is now a divider of two poly
+resistors from the supply, which holds ``vcm`` between 0.237 and 0.263 V at
+every corner and crossing.
+
+vcm loop short of margin at a crossing
+--------------------------------------
+
+At ff, -20 C with high passives, the ``vcm`` loop had 54.4 degrees of phase
+margin sinking 150 uA with only the reference capacitors on ``vcm``. Its
+decoupling went from about 240 to 340 pF of accumulation-mode pfets, which
+gives 57.0 degrees there and 61.9 degrees or more at the four corners of
+the limits.
