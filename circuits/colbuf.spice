@@ -44,9 +44,10 @@ xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 
 * inputs move together and the common shift at wake cancels.
 xmrefr refr pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 * samples vcm while the pair is off, opens at wake
-xcrefr1 refr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcrefr2 refr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcrefr3 refr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcrefr1 refr vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcrefr2 refr vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcrefr3 refr vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+* 13.5 um wide to tile at the pitch, l = 24.4 keeps the hold capacitor's area
 
 * reset buffer: mirror load and pull-up control
 xm3r dr dr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -76,14 +77,16 @@ xmmilr4 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4
 * up. A pfet is used because an nfet conducts once that floating side falls
 * below ground, and its current then pulls the sampling plate through the
 * capacitor. Low Vt and four units wide, because xr sits near 0.8 V.
-xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.35
-* about 1.3 kohm, and 1.5 kohm with the switch, above 1/gm of the output nfet,
-* which moves the zero into the left half-plane
-xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
-xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
-xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=29
-* 2.48 pF in three units that fit the pitch, which sets the integrated noise.
-* 3.5 pF misses settling at ss and 85 C.
+xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.6
+* about 1.6 kohm, and 1.8 kohm with the switch, above 1/gm of the output nfet,
+* which moves the zero into the left half-plane. l = 0.6 is the shortest that
+* draws clean, because Magic's P+ poly.1a flags the generator's 0.5.
+xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+* 2.48 pF in three units, which sets the integrated noise. 3.5 pF misses
+* settling at ss and 85 C. Units wider than 13.5 um come closer than capm.11's
+* 1.34 um to the next strip's at the 15 um pitch.
 
 * reset buffer: gating, every output gate to its rail
 xmsr comr pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
@@ -125,9 +128,9 @@ xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 
 
 * signal buffer: local reference
 xmrefs refs pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
-xcrefs1 refs vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcrefs2 refs vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcrefs3 refs vss sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcrefs1 refs vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcrefs2 refs vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcrefs3 refs vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
 
 * signal buffer: mirror load and pull-up control
 xm3s ds ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -144,10 +147,10 @@ xmmils1 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4
 xmmils2 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmils3 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmils4 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
-xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.35
-xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
-xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
-xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=14 l=29
+xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.6
+xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
 
 * signal buffer: gating
 xmss coms pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2

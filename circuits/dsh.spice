@@ -12,11 +12,11 @@ xmtpr ar shr_b outr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 
 * small gate, because the resistor sets tau and the vcm switch opens first
 
 * reset branch: hold capacitor and vcm switch
-xcr1 inr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcr2 inr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcr3 inr outr sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-* 2 pF in three units that fit the pitch, top plate on the op-amp input,
-* which is the sensitive node
+xcr1 inr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcr2 inr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcr3 inr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+* 2 pF in three units 13.5 um wide, which tile at the 15 um pitch, top plate
+* on the op-amp input, which is the sensitive node
 xmvr inr shr_e vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 * minimum size, least junction on the inverting input
 
@@ -58,9 +58,9 @@ xmtns as shs outs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps
 xmtps as shs_b outs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * signal branch: hold capacitor and vcm switch
-xcs1 ins outs sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcs2 ins outs sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
-xcs3 ins outs sky130_fd_pr__cap_mim_m3_1 w=14 l=23.5
+xcs1 ins outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcs2 ins outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
+xcs3 ins outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=24.4
 xmvs ins shs_e vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
 .ends dsh

@@ -9,7 +9,7 @@ set track_pitch 0.38
 set track_half 0.085
 set track_index {
     pbias 0 vdd 1 osel_b 2
-    outr 3 outs 3
+    outr 3 outs 3 millgate 3
     osel 4 inr 4 ins 4
     busr 5 buss 5 tail 5
     pre 6 pre_b 7 park 8
@@ -55,31 +55,36 @@ set buffer {
     {xmd% n 0.42 0.15 1 d% pre_b vss vss {}}
     {xmx% n 0.84 0.15 1 x% pre_b stack% vss {}}
     {xmk% n 0.84 0.15 1 stack% park vss vss {}}
-    {xmmil% n 8 0.15 1 x% pre mill% vss {}}
-    {xrz% res 0.35 0.7 1 mill% z% {} vss {}}
+    {xrz% res 0.35 0.6 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
+    {gap 1.2}
+    {xmmil% plvt 7 0.35 4 x% millgate mill% vdd body}
 }
 
 # Shared bias between the two buffers
 set bias {
-    {gap 0.5}
+    {gap 1.2}
+    {xmmilln n 2 0.15 1 millgate pre vss vss body}
     {xmparkn n 0.42 0.15 1 park pre vss vss {}}
     {xmnoff n 0.42 0.15 1 nbias pre_b vss vss {}}
-    {xmncopy n 2 0.5 1 pbias nbias vss vss body}
-    {xmndiode n 2 0.5 1 nbias nbias vss vss {}}
     {gap 1.2}
-    {xmparkp p 0.42 0.15 1 park pre vdd vdd {}}
+    {xmmillp p 4 0.15 1 millgate pre vdd vdd {}}
+    {xmparkp p 0.42 1 1 park pre vdd vdd {}}
     {xmpoff p 0.42 0.15 1 pbias pre vdd vdd {}}
     {xmpdiode p 5 0.5 2 pbias pbias vdd vdd body}
     {xmwake p 2 0.15 1 nbias pre_b tail vdd {}}
     {xmref p 4 1 1 tail vbp vdd vdd {}}
     {gap 1.2}
+    {xmncopy n 2 0.5 1 pbias nbias vss vss body}
+    {xmndiode n 2 0.5 1 nbias nbias vss vss {}}
+    {gap 1.2}
 }
 
-# Capacitor units, 14 um wide but for the 7 um counter-charge unit, and
-# their spacing
-set miller_unit 29
-set hold_unit 23.5
+# Capacitor units and their spacing. At 13.5 um the units keep capm.11's
+# 1.34 um from the next strip's units.
+set mim_width 13.5
+set miller_unit 30
+set hold_unit 24.4
 set counter_unit 7
 set unit_gap 1.0
 set group_gap 2.0
@@ -181,6 +186,7 @@ proc stack3 {net y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     note_m2 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     dict lappend track_points $net $y
 }
 
@@ -227,7 +233,7 @@ proc mos {name kind w l nf drain gate source body options cursor} {
     if {$nf > 1 && $l < 0.26} {
         fail "$name: split it into single fingers, l = $l is too short for gate contacts on one side"
     }
-    set generator [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set generator [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 plvt sky130_fd_pr__pfet_01v8_lvt} $kind]
     set ring [place $name $generator [list w $w l $l nf $nf topc 1 botc 0 guard 1] $ring_right $cursor]
     lassign $ring left bottom right top
     set pitch [expr {$l + 0.29}]
@@ -407,27 +413,26 @@ proc stack {rows side cursor} {
 # puts the bottom plate's contact beside the unit, which would leave the
 # strip, so each unit is flattened and that contact cut off; the bottom
 # plates are joined in metal3 and taken down between the units instead.
-proc mim_unit {name height y {width 14}} {
-    global mim_left
-    box [um $mim_left] [um [expr {$y - 0.2}]] [um $mim_left] [um [expr {$y - 0.2}]]
+proc mim_unit {name height y width left} {
+    box [um $left] [um [expr {$y - 0.2}]] [um $left] [um [expr {$y - 0.2}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $height
     select clear
     select cell $name
     flatten -doinplace $name
     select clear
-    box [um [expr {$mim_left + 14.4}]] [um [expr {$y - 1}]] [um 16.5] [um [expr {$y + $height + 1}]]
+    box [um [expr {$left + $width + 0.4}]] [um [expr {$y - 1}]] [um 16.5] [um [expr {$y + $height + 1}]]
     erase metal3,via3,metal4
 }
 
 # Group of three units from capacitor edge y going away from the bus
 # (direction -1 downwards, +1 upwards); returns the far capacitor edge
 proc mim_group {name top bottom height y direction} {
-    global unit_gap mim_left
+    global unit_gap mim_left mim_width
     set edges {}
     for {set k 1} {$k <= 3} {incr k} {
         set near $y
         set far [expr {$y + $direction * $height}]
-        mim_unit "$name$k" $height [expr {min($near, $far)}]
+        mim_unit "$name$k" $height [expr {min($near, $far)}] $mim_width $mim_left
         lappend edges [list $near $far]
         set y [expr {$far + $direction * $unit_gap}]
     }
@@ -435,8 +440,8 @@ proc mim_group {name top bottom height y direction} {
     set end [lindex $edges 2 1]
 
     # Join bottom plates and top plates across the gaps
-    rect metal3 $mim_left [expr {$start - $direction * 0.2}] [expr {$mim_left + 14.4}] [expr {$end + $direction * 0.2}]
-    rect metal4 [expr {$mim_left + 1.0}] $start [expr {$mim_left + 13.4}] $end
+    rect metal3 $mim_left [expr {$start - $direction * 0.2}] [expr {$mim_left + $mim_width + 0.4}] [expr {$end + $direction * 0.2}]
+    rect metal4 [expr {$mim_left + 1.0}] $start [expr {$mim_left + $mim_width - 0.6}] $end
 
     # Take the bottom plate down in the first gap that no strap crosses
     set x [track_x $bottom]
@@ -451,31 +456,37 @@ proc mim_group {name top bottom height y direction} {
     return $end
 }
 
-# Small unit after the Miller group with its top plate on the Miller bottom
-# plate, which is extended to a via just past the last Miller unit; returns
-# the far capacitor edge
-proc mim_counter {name top bottom size edge direction} {
-    global mim_left
-    set x [expr {$mim_left + 0.2 + $size / 2.0}]
-    set landing [expr {$edge + $direction * 0.75}]
-    rect metal3 $mim_left $edge [expr {$mim_left + 14.4}] [expr {$landing + $direction * 0.45}]
-    rect via3 [expr {$x - 0.16}] [expr {$landing - 0.16}] [expr {$x + 0.16}] [expr {$landing + 0.16}]
-    set near [expr {$edge + $direction * 2.6}]
-    set far [expr {$near + $direction * $size}]
-    mim_unit $name $size [expr {min($near, $far)}] $size
-    rect metal4 [expr {$x - 0.3}] [expr {$landing - $direction * 0.3}] [expr {$x + 0.3}] [expr {$near + $direction * 1.0}]
+# Counter-charge units after the Miller group, on the right of the band so
+# that their plates lie over the input and counter tracks. The input unit's
+# top plate lands on an island on the Miller side, and the reference unit's
+# is joined in metal4 to the hold group that follows. Returns the far
+# capacitor edge.
+proc mim_counter {name input reference bottom edge direction} {
+    global mim_left mim_width counter_unit unit_gap group_gap island_clearance
+    set size $counter_unit
+    set left [expr {$mim_left + $mim_width - $size}]
+    set near [expr {$edge + $direction * (2 * $island_clearance + 1.4)}]
+    set middle [expr {$near + $direction * $size}]
+    mim_unit "${name}in" $size [expr {min($near, $middle)}] $size $left
+    set second [expr {$middle + $direction * $unit_gap}]
+    set far [expr {$second + $direction * $size}]
+    mim_unit "${name}ref" $size [expr {min($second, $far)}] $size $left
 
-    # Bottom plate out to the right, and down where no strap crosses
-    rect metal3 $mim_left [expr {$near - $direction * 0.2}] [expr {$mim_left + 14.4}] [expr {$far + $direction * 0.2}]
+    # Join the bottom plates, and take them down between the units, since
+    # no via2 may sit under a plate
+    rect metal3 $left [expr {$near - $direction * 0.2}] [expr {$left + $size + 0.4}] [expr {$far + $direction * 0.2}]
     set tx [track_x $bottom]
-    for {set k 1} {$k < 2 * $size} {incr k} {
-        set y [expr {$near + $direction * $k * 0.5}]
-        if {[m2_free $bottom [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]]} {
-            stack3 $bottom $y
-            return $far
-        }
+    set y [expr {$middle + $direction * $unit_gap / 2.0}]
+    if {[m2_free $bottom [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]]} {
+        stack3 $bottom $y
+    } else {
+        fail "$name: a strap crosses the gap between the units, so the bottom plate has no way down"
     }
-    fail "$name: every height is crossed by a strap, so the bottom plate has no way down"
+
+    # Input plate to its island, reference plate to the hold group
+    mim_island $input $near [expr {-$direction}] [expr {$edge + $direction * 1.2}]
+    set x [expr {$left + 0.2 + $size / 2.0}]
+    rect metal4 [expr {$x - 0.3}] [expr {$second + $direction * 1.0}] [expr {$x + 0.3}] [expr {$far + $direction * ($group_gap + 1.0)}]
     return $far
 }
 
@@ -521,7 +532,7 @@ puts "colbuf: devices span [format %.2f [expr {-$device_bottom}]] um"
 
 # Bus lines and capacitor bands. The device stack hangs from y = 0; the
 # capacitor band is laid out from both ends of the strip.
-set mim_span [expr {2 * (3 * $miller_unit + 3 * $hold_unit + 4 * $unit_gap + 2.6 + $counter_unit + $group_gap)}]
+set mim_span [expr {2 * (3 * $miller_unit + 3 * $hold_unit + 5 * $unit_gap + 2 * $island_clearance + 1.4 + 2 * $counter_unit + $group_gap)}]
 set end_space [expr {0.15 + 1.0 + 0.3 + 0.6 + $island_clearance}]
 set center_space [expr {2 * $island_clearance + 2 * 0.6 + 0.4}]
 set height [expr {max(-$device_bottom + 2 * 0.6, $mim_span + 2 * $end_space + $center_space)}]
@@ -536,7 +547,7 @@ foreach side {r s} direction {-1 1} edge [list $strip_top $strip_bottom] {
     set capacitor [expr {$bus_far + $direction * (0.3 + 0.6 + $island_clearance)}]
     set end [mim_group xcc$side z$side out$side $miller_unit $capacitor $direction]
     mim_island z$side $capacitor [expr {-$direction}] $bus_far
-    set end [mim_counter xcount$side out$side counter$side $counter_unit $end $direction]
+    set end [mim_counter xcount$side in$side ref$side counter$side $end $direction]
     set capacitor [expr {$end + $direction * $group_gap}]
     set end [mim_group xcref$side ref$side vss $hold_unit $capacitor $direction]
     mim_island ref$side $end $direction [expr {($strip_top + $strip_bottom) / 2.0}]
@@ -550,6 +561,14 @@ dict for {net heights} $track_points {
     set high [expr {[tcl::mathfunc::max {*}$heights] + 0.16}]
     rect metal1 [expr {$x - $track_half}] $low [expr {$x + $track_half}] $high
     lappend track_spans [list $index $net $low $high]
+
+    # Fill between pads too close to leave a legal notch
+    set sorted [lsort -real $heights]
+    foreach below [lrange $sorted 0 end-1] above [lrange $sorted 1 end] {
+        if {$above - $below < 0.46} {
+            rect metal1 [expr {$x - 0.13}] $below [expr {$x + 0.13}] $above
+        }
+    }
 }
 
 # Check that no two nets share a track over the same heights
