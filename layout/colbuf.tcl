@@ -89,6 +89,8 @@ set counter_unit 7
 set unit_gap 1.0
 set group_gap 2.0
 set mim_left 0.3
+set plate_strip {11.0 13.8}
+set input_strip {8.5 11.0}
 set island_clearance 1.34
 
 # Input pair rows in the order A B B A: drain, gate, common source
@@ -413,26 +415,34 @@ proc stack {rows side cursor} {
 # puts the bottom plate's contact beside the unit, which would leave the
 # strip, so each unit is flattened and that contact cut off; the bottom
 # plates are joined in metal3 and taken down between the units instead.
-proc mim_unit {name height y width left} {
+# Magic extracts the metal4 over a plate as extra capacitance between the
+# plates (37 fF on a full unit), so only a strip of the top plate's metal4
+# and vias is kept.
+proc mim_unit {name height y width left strip} {
     box [um $left] [um [expr {$y - 0.2}]] [um $left] [um [expr {$y - 0.2}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $height
     select clear
     select cell $name
     flatten -doinplace $name
     select clear
+    lassign $strip strip_left strip_right
     box [um [expr {$left + $width + 0.4}]] [um [expr {$y - 1}]] [um 16.5] [um [expr {$y + $height + 1}]]
-    erase metal3,via3,metal4
+    erase metal3
+    box [um [expr {$left - 0.5}]] [um [expr {$y - 0.5}]] [um $strip_left] [um [expr {$y + $height + 0.5}]]
+    erase via3,metal4
+    box [um $strip_right] [um [expr {$y - 0.5}]] [um 16.5] [um [expr {$y + $height + 0.5}]]
+    erase via3,metal4
 }
 
 # Group of three units from capacitor edge y going away from the bus
 # (direction -1 downwards, +1 upwards); returns the far capacitor edge
 proc mim_group {name top bottom height y direction} {
-    global unit_gap mim_left mim_width
+    global unit_gap mim_left mim_width plate_strip
     set edges {}
     for {set k 1} {$k <= 3} {incr k} {
         set near $y
         set far [expr {$y + $direction * $height}]
-        mim_unit "$name$k" $height [expr {min($near, $far)}] $mim_width $mim_left
+        mim_unit "$name$k" $height [expr {min($near, $far)}] $mim_width $mim_left $plate_strip
         lappend edges [list $near $far]
         set y [expr {$far + $direction * $unit_gap}]
     }
@@ -441,7 +451,7 @@ proc mim_group {name top bottom height y direction} {
 
     # Join bottom plates and top plates across the gaps
     rect metal3 $mim_left [expr {$start - $direction * 0.2}] [expr {$mim_left + $mim_width + 0.4}] [expr {$end + $direction * 0.2}]
-    rect metal4 [expr {$mim_left + 1.0}] $start [expr {$mim_left + $mim_width - 0.6}] $end
+    rect metal4 [lindex $plate_strip 0] $start [lindex $plate_strip 1] $end
 
     # Take the bottom plate down in the first gap that no strap crosses
     set x [track_x $bottom]
@@ -462,15 +472,15 @@ proc mim_group {name top bottom height y direction} {
 # is joined in metal4 to the hold group that follows. Returns the far
 # capacitor edge.
 proc mim_counter {name input reference bottom edge direction} {
-    global mim_left mim_width counter_unit unit_gap group_gap island_clearance
+    global mim_left mim_width counter_unit unit_gap group_gap island_clearance plate_strip input_strip
     set size $counter_unit
     set left [expr {$mim_left + $mim_width - $size}]
     set near [expr {$edge + $direction * (2 * $island_clearance + 1.4)}]
     set middle [expr {$near + $direction * $size}]
-    mim_unit "${name}in" $size [expr {min($near, $middle)}] $size $left
+    mim_unit "${name}in" $size [expr {min($near, $middle)}] $size $left $input_strip
     set second [expr {$middle + $direction * $unit_gap}]
     set far [expr {$second + $direction * $size}]
-    mim_unit "${name}ref" $size [expr {min($second, $far)}] $size $left
+    mim_unit "${name}ref" $size [expr {min($second, $far)}] $size $left $plate_strip
 
     # Join the bottom plates, and take them down between the units, since
     # no via2 may sit under a plate
@@ -485,8 +495,7 @@ proc mim_counter {name input reference bottom edge direction} {
 
     # Input plate to its island, reference plate to the hold group
     mim_island $input $near [expr {-$direction}] [expr {$edge + $direction * 1.2}]
-    set x [expr {$left + 0.2 + $size / 2.0}]
-    rect metal4 [expr {$x - 0.3}] [expr {$second + $direction * 1.0}] [expr {$x + 0.3}] [expr {$far + $direction * ($group_gap + 1.0)}]
+    rect metal4 [lindex $plate_strip 0] [expr {$second + $direction * 1.0}] [lindex $plate_strip 1] [expr {$far + $direction * ($group_gap + 1.0)}]
     return $far
 }
 
