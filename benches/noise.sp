@@ -75,15 +75,17 @@ vosel osel 0 {vdd}
 vosel_b osel_b 0 0
 xhold_read col_idle open open_b open open open_b open vcm clamp read_outr read_inr read_outs read_ins vdd 0 dsh
 xbuffer read_inr read_ins read_outr read_outs vcm busr buss pre pre_b osel osel_b vbp vdd 0 colbuf
-lr read_outr held_r 1e10
+* Hold inductors of 1e14 H put their tank with the hold capacitor near 0.01 Hz,
+* below the 1 Hz bound of the integration.
+lr read_outr held_r 1e14
 vheld_r held_r read_inr 0.2
-ls read_outs held_s 1e10
+ls read_outs held_s 1e14
 vheld_s held_s read_ins 0.2
 
 * Each buffer's own reference floats on its capacitor while the pair is
 * awake, so very large inductors hold it at vcm for the operating point.
-lrefr vcm xbuffer.refr 1e10
-lrefs vcm xbuffer.refs 1e10
+lrefr vcm xbuffer.refr 1e14
+lrefs vcm xbuffer.refs 1e14
 
 xbusr busr 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbuss buss 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -211,12 +213,6 @@ noise v(busr,buss) vdet dec 20 1 1g
 setplot noise3
 let buffer_var = integ(onoise_spectrum^2)
 let buffer_uv = 1e6 * sqrt(buffer_var[length(buffer_var) - 1])
-let ctia_uv = $ctia_result
-let ktc_uv = $ktc_result
-let follower_uv = $follower_result
-let bias_uv = $bias_result
-let flicker_uv = $flicker_result
-let vcm_uv = $vcm_result
 set buffer_result = "$&buffer_uv"
 
 * Each buffer samples its own reference from vcm when the pair wakes, through
