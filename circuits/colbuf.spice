@@ -71,12 +71,15 @@ xmmilr1 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4
 xmmilr2 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmilr3 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmilr4 xr millgate millr vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmilrn xr pre millr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * Opens the Miller path at gate-off before xr is pulled down, so the output
 * and both plates of the hold capacitor are left where they were. The Miller
 * capacitor then floats with the output and follows the next sample down or
-* up. A pfet is used because an nfet conducts once that floating side falls
-* below ground, and its current then pulls the sampling plate through the
-* capacitor. Low Vt and four units wide, because xr sits near 0.8 V.
+* up. The pfets carry the switch, because an nfet alone conducts once that
+* floating side falls below ground. Low Vt and four units wide, because xr sits
+* near 0.8 V at ss. The nfet closes the path where xr sits low, at ff and
+* while the output rises, where the pfets alone let go of the Miller
+* capacitor and the top of the range lost up to 10 mV.
 xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.6
 * about 1.6 kohm, and 1.8 kohm with the switch, above 1/gm of the output nfet,
 * which moves the zero into the left half-plane. l = 0.6 is the shortest that
@@ -147,6 +150,7 @@ xmmils1 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4
 xmmils2 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmils3 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmils4 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
+xmmilsn xs pre mills vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.6
 xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
 xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30

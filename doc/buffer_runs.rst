@@ -24,8 +24,10 @@ them with ``make range``, ``make wake`` and ``make wake-time``, which call:
 
 All results below are from the schematic, with the kit's corners as
 ``signoff/ascolgate.limits.toml`` defines them and the crossing corners as
-``benches/records.toml`` defines them. The range, wake and skew tables were
-made at commit ``408e5d7``, and the bias-up table with the same circuits.
+``benches/records.toml`` defines them. The range, wake and bias-up tables
+were made on the repaired pair of commit ``COMMIT_REC`` (each buffer on its own
+sampled reference, the Miller path switched at gate-off), with ``JOBS=4``.
+The skew table names its own run.
 
 Output range
 ------------
@@ -39,45 +41,55 @@ error over the range as ``range_spread_mv``. The anti-eclipse clamp is tied
 off in this deck, because a working clamp keeps the reset branch below about
 0.5 V.
 
-Every buffer carries a common shift of 55 to 70 mV at wake, which is the
-channel charge that the input pair takes from the hold capacitor. It is the
-same on both branches, so it cancels in the difference, but it lowers a
-0.13 V level to about 0.06 V on each bus line. What remains once the shift is
-taken out is the spread.
+The first cut carried a common shift of 55 to 70 mV at wake, the channel
+charge that the input pair took from the hold capacitor. Each buffer's
+non-inverting input now takes the same charge from its own reference
+capacitor, and a counter-charge capacitor returns it, so what is left is a
+few millivolts.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Error at 0.13 V (mV)
+     - Error at 0.77 V (mV)
      - Error at 0.85 V (mV)
      - ``range_error_mv``
      - ``range_spread_mv``
    * - tt
-     - -65.1
-     - -65.0
-     - 65.6
-     - 0.63
+     - -1.5
+     - -1.1
+     - -4.9
+     - 5.6
+     - 4.9
    * - ss_cold
-     - -61.2
-     - -59.3
-     - 61.6
-     - 2.51
+     - -1.8
+     - -0.2
+     - -10.5
+     - 10.6
+     - 10.4
    * - ss_hot
-     - -54.4
-     - -54.0
-     - 56.0
-     - 1.95
+     - -4.0
+     - -0.8
+     - -0.5
+     - 4.0
+     - 3.5
    * - ff_hot
-     - -68.7
-     - -69.3
-     - 70.2
-     - 1.52
+     - -1.9
+     - -3.7
+     - -7.3
+     - 9.6
+     - 8.2
 
-The two buffers agree within 0.17 mV at every level and corner. The spread
-comes from the ends of the range: at ss_cold the error rises by 1.7 to 1.9 mV
-from 0.77 to 0.85 V, and at ss_hot and ff_hot it rises by 1.4 to 1.6 mV from
-0.21 to 0.13 V.
+The errors are for ``busr``. The two buffers agree within 0.3 mV from 0.13 to
+0.69 V at every corner, and within 2.3 mV at 0.85 V (ff_hot). From 0.21 to
+0.69 V the error stays within 1 mV of its mean at every corner. Above that it
+grows: at ff_hot it reaches -3.7 mV at 0.77 V and -7.3 mV at 0.85 V, and at
+ss_cold -10.5 mV at 0.85 V. These runs do not show the cause. In the pixel
+runs of ``doc/records.rst`` a full-scale column reaches 0.65 V at ss_cold and
+0.76 V at ff, 1.71 V and 85 C, plus up to 0.05 V from the reset-sample delay,
+so the top of this range is used only at the fast corners, and the linearity
+row at ff_hot is the check that matters there.
 
 Held difference across the wake
 -------------------------------
@@ -97,24 +109,24 @@ worst change is printed as ``wake_shift_mv``.
      - Change at vs = 0.7 V (mV)
      - ``wake_shift_mv``
    * - tt
-     - 0.04
-     - 0.43
-     - 0.43
+     - 0.11
+     - 0.49
+     - 0.49
    * - ss_cold
-     - 0.06
-     - 0.50
-     - 0.50
+     - 0.16
+     - 0.37
+     - 0.37
    * - ss_hot
-     - 0.10
-     - 0.65
-     - 0.65
+     - 0.30
+     - 0.80
+     - 0.80
    * - ff_hot
-     - -0.07
-     - 0.45
-     - 0.45
+     - 0.07
+     - 0.23
+     - 0.47
 
-The change grows with the difference, by about 0.1 % of it, and stays below
-0.7 mV at every corner.
+The change grows with the difference, by about 0.1 to 0.2 % of it, and stays
+below 0.9 mV at every corner.
 
 Bias-up time at wake
 --------------------
@@ -139,8 +151,6 @@ back. The deck prints two times:
    * - ``bias_up_ns``
      - whole supply current of the pair
 
-The runs were made with ``JOBS=2``.
-
 .. list-table::
    :header-rows: 1
 
@@ -150,61 +160,52 @@ The runs were made with ``JOBS=2``.
      - ``tail_up_ns``
      - ``bias_up_ns``
    * - tt
-     - 427.4
-     - 104.4
-     - 28.0
-     - 93.9
+     - 425.5
+     - 104.1
+     - 25.4
+     - 33.5
    * - ss_cold
-     - 384.9
-     - 94.8
-     - 31.9
-     - 114.1
+     - 386.5
+     - 95.4
+     - 27.8
+     - 36.3
    * - ss_hot
-     - 436.0
-     - 106.1
-     - 27.0
-     - 98.3
+     - 439.1
+     - 107.1
+     - 24.5
+     - 32.6
    * - ff_hot
-     - 468.3
-     - 113.4
-     - 24.9
-     - 80.2
+     - 464.3
+     - 112.5
+     - 23.0
+     - 30.8
    * - ff_hot_low
-     - 437.7
-     - 107.0
-     - 25.7
-     - 83.3
+     - 434.4
+     - 106.4
+     - 23.8
+     - 32.6
    * - ff_cold
-     - 420.4
-     - 103.0
-     - 28.7
-     - 90.2
+     - 413.6
+     - 101.5
+     - 26.0
+     - 34.1
    * - ss_hot_passives_low
-     - 440.9
-     - 107.3
-     - 26.9
-     - 86.9
+     - 437.7
+     - 106.8
+     - 24.6
+     - 33.1
    * - ff_cold_passives_high
-     - 416.2
+     - 415.4
      - 101.9
-     - 28.8
-     - 101.2
+     - 25.8
+     - 33.3
 
-The tails are up within 24.9 to 31.9 ns at every corner, inside the 40 ns
-budget. In probes of the reset buffer at tt and ss_cold, the switched branch
-charged the shared nfet gate within 5 ns of ``pre`` and the pfet mirror gate,
-which carries both tail gates, about 30 ns later.
-
-The whole supply current takes 80 to 114 ns, over the budget at every corner
-and over the half-clock at ss_cold and ff_cold_passives_high. The output
-stages only draw their quiescent current once the loop has recovered from the
-wake. In the same probes the tail node rose from ``vcm`` to 1.44 V (tt) and
-1.53 V (ss_cold), and the input devices coupled that step onto the inverting
-input. Both plates of the hold capacitor rose by about 0.45 V at tt and 0.6 V
-at ss_cold while the output stage was still off. The loop pulled them back,
-and the pull-up control came on only about 75 ns (tt) and 90 ns (ss_cold)
-after ``pre`` rose. The settling row still holds, because the output-select
-half-clock follows.
+The tails are up within 23.0 to 27.8 ns and the whole supply current within
+30.8 to 36.3 ns at every corner, inside the 40 ns budget. In the first cut the
+whole supply current took 80 to 114 ns, because the tail node rose from
+``vcm`` and the input devices coupled that step onto both plates of the hold
+capacitor. With the counter-charge on both inputs the inputs stay near
+``vcm`` through the wake, and the output stage comes up with the tails.
 
 Hand-over and skew
 ------------------

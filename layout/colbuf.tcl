@@ -55,6 +55,7 @@ set buffer {
     {xmd% n 0.42 0.15 1 d% pre_b vss vss {}}
     {xmx% n 0.84 0.15 1 x% pre_b stack% vss {}}
     {xmk% n 0.84 0.15 1 stack% park vss vss {}}
+    {xmmil%n n 2 0.15 1 x% pre mill% vss {}}
     {xrz% res 0.35 0.6 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
     {gap 1.2}

@@ -22,12 +22,16 @@ columns.
                                                    |    +--R--TG--+ outs --[ buf S ]--osel--> buss (5 pF)
                                                    |              Cs      ins = vcm switch       |
                                                    +----------------------------------------------+
-   seqr (64 columns) --> pre_sel[k], out_sel[k] --> seldrv --> pre, osel        bias <-- iref (bench)
+   seqr (64 columns) --> pre_sel[k], out_sel[k] --> seldrv --> pre, osel        bias, vcmbuf <-- iref
 ```
 
 Each hold capacitor closes around its own op-amp when the pair wakes, so the
-op-amp inputs stay at `vcm` (0.25 V) whatever the signal, and the output
-returns to the sampled column level with unity gain.
+inverting input stays at `vcm` (0.25 V) whatever the signal, and the output
+returns to the sampled column level with unity gain. The non-inverting input
+sits on a reference capacitor of its own, sampled from `vcm` while the pair is
+off, so the scan never disturbs the bank's `vcm`. That comes from `vcmbuf`, a
+class-AB buffer of about 20 uA that supplies the sample closings of all 64
+columns of a bank.
 
 ## Results
 
@@ -72,9 +76,13 @@ that every failing item is listed in `signoff/pending`.
 | `make chain` | one line of the whole channel at typical: four columns over the bus hand-over, with the sequencer co-simulated |
 | `make test` | the sequencer test, the known-answer tests of the measurement scripts, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/` |
 | `make corners` | the chain at every corner |
-| `make mc` | the chain and the offset bench with 30 fixed-seed mismatch samples at typical |
+| `make mc` | the offset bench with 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and the chain with 10 at typical (records, see `doc/records.rst`) |
 | `make range`, `make wake`, `make wake-time` | buffer records outside CI, see `doc/buffer_runs.rst` |
 | `make overload`, `make crossings`, `make pixel-dc`, `make offset-200` | records outside CI, see `doc/records.rst` |
+| `make layout` | draws the buffer pair in Magic (`layout/colbuf.tcl`) into `build/layout/` |
+| `make drc`, `make lvs` | `signoff run signoff/colbuf.toml` with its DRC or LVS check alone |
+| `make pex` | extracts the drawn pair and runs the settling bench on it at tt and ss_hot |
+| `make layout-png` | redraws `doc/colbuf_layout.png` with KLayout |
 | `make build` | compiles the sequencer for d_cosim |
 
 `make test` is the test command that CI runs (`.ci/run`). Note that `signoff sim` judges a row at every corner that you ask for, so `make corners` prints the typical-only gain row as missed at the other corners, where the specification does not bind it.
@@ -83,12 +91,13 @@ that every failing item is listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block (`ctia`, `pixsf`, `colsrc`, `dsh`, `colbuf`, `seldrv`, `bias`), and the levels above (`pixel`, `column`, `bus`), which benches include |
+| `circuits/` | one SPICE subcircuit a block (`ctia`, `pixsf`, `colsrc`, `dsh`, `colbuf`, `seldrv`, `bias`, `vcmbuf`), and the levels above (`pixel`, `column`, `bus`, `bank`), which benches include |
+| `layout/` | the Magic script that draws `colbuf` and the KLayout script for its picture |
 | `benches/` | plain ngspice decks, one a bench |
 | `rtl/` | the sequencer `seqr` and its d_cosim wrapper |
 | `scripts/` | the settling, glitch and INL measurements, run after their decks |
-| `tests/` | the sequencer test, the scripts' known-answer tests and their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | the sequencer test, the scripts' known-answer tests and their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations (`ascolgate.toml` of kind models, `colbuf.toml` of kind analog for the drawn pair), the locked limits and the pending list |
 | `doc/` | design review, design failures, buffer runs, records outside CI |
 
 ## Open items
