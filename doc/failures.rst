@@ -287,3 +287,27 @@ margin sinking 150 uA with only the reference capacitors on ``vcm``. Its
 decoupling went from about 240 to 340 pF of accumulation-mode pfets, which
 gives 57.0 degrees there and 61.9 degrees or more at the four corners of
 the limits.
+
+Top of the range lost at ff with a pfet Miller switch
+-----------------------------------------------------
+
+With the Miller path switched by low-Vt pfets alone, the linearity bench gave
+an INL of 2.1 % at ff_hot on the extracted pair (the first cut had 0.05 %),
+with the top levels up to 10.6 mV low. The range run showed the same bend
+above 0.69 V. A sampling resistor of 205 um made it worse (2.9 %), and the
+same corner at 27 C still gave 1.4 %, so it is not leakage through the longer
+sampling resistor. With the switch held closed the INL was 0.03 %, which
+points at the switch: at ff the first-stage output sits low, so the pfets
+have little overdrive and let go of the Miller capacitor while the output
+rises. An nfet of w = 2 um on ``pre`` beside the pfets brings the INL back to
+0.04 % at ff_hot and ss_hot on the schematic. An nfet of 1 um left 1.3 % at
+ss_hot.
+
+Settling at ss_hot after the Miller switch change
+-------------------------------------------------
+
+The nfet beside the Miller pfets lowers the switch's resistance at ss, where
+the first-stage output sits near 0.8 V, and moves the compensation zero.
+Settling at ss_hot went from 1.24 to 2.32 mV on the schematic (4 um: 2.38 mV,
+1 um: 2.11 mV). A longer nulling resistor (l = 1.0) made it worse, 2.38 mV at
+ss_hot and 3.05 mV at ss_cold. This is open and listed in ``signoff/pending``.

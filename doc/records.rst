@@ -15,6 +15,75 @@ Both are listed in ``benches/records.toml`` and not in
 are from the schematic and come from ``signoff sim`` with ``--samples 0``,
 which is one nominal sample.
 
+vcm source at the crossings
+--------------------------
+
+The low-power ``vcm`` source (``vcmbuf``, fed from the divider in ``bias``)
+was run with ``vcm_loop`` and ``vcm_shift`` at the four corners of the
+limits and the four crossings, on the circuits of commit ``f393d66``:
+
+.. code-block:: sh
+
+   signoff sim benches/records.toml vcm_loop vcm_shift --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Quiescent (uA)
+     - ``vcm`` (V)
+     - ``vcm_loop.pm_deg``
+     - ``vcm_shift.shift_uv``
+   * - tt
+     - 21.1
+     - 0.250
+     - 65.8
+     - 28.3
+   * - ss_cold
+     - 17.7
+     - 0.237
+     - 61.9
+     - 67.1
+   * - ss_hot
+     - 20.2
+     - 0.237
+     - 72.5
+     - 95.9
+   * - ff_hot
+     - 24.3
+     - 0.262
+     - 67.9
+     - 10.5
+   * - ff_hot_low
+     - 22.2
+     - 0.238
+     - 69.3
+     - 11.5
+   * - ff_cold
+     - 21.9
+     - 0.262
+     - 62.0
+     - 6.4
+   * - ss_hot_passives_low
+     - 20.2
+     - 0.237
+     - 75.2
+     - 16.1
+   * - ff_cold_passives_high
+     - 21.9
+     - 0.263
+     - 57.0
+     - 43.4
+
+Every figure meets its row (55 degrees, 100 uV) and the plan's 25 uA budget.
+The worst phase margin is at ff, -20 C with high passives, sinking 150 uA
+with only the reference capacitors on ``vcm``. The worst shift is a bright row
+after a dark one at ss_hot, 95.9 uV, close to its limit. The buffer pair's
+crossing runs (settling, offset, stability, the power bench) and the
+mismatch runs of ``make mc`` were started on the repaired pair and stopped
+before they finished, so they were not recorded. The tables below are from
+the first cut.
+
 Corners
 -------
 
