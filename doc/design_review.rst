@@ -181,9 +181,10 @@ Review of the first cut
        floats on the Miller capacitor, which drives the plates of the column
        just read to -0.49 V (``outr``) and -0.60 V (``ins``) at tt, so their
        junctions forward-bias into the substrate.
-     - A low-Vt pfet switch in each Miller path opens on a fast local inverter
-       of ``pre``, and the first-stage pull-down waits for a slower one, so
-       the output and both plates stay where the read left them.
+     - A switch in each Miller path (low-Vt pfets with an nfet beside them)
+       opens on a fast local inverter of ``pre``, and the first-stage
+       pull-down waits for a slower one, so the output and both plates stay
+       where the read left them.
      - ``power`` prints ``plate_floor_v``; the own row ``plate_floor``
        (at least -0.2 V at every corner)
    * - V3
@@ -210,8 +211,9 @@ Review of the first cut
      - The kit's generator draws a ``cap_mim_m3_1`` of at most 30 x 30 um,
        and at the 15 um pitch a MIM is at most about 14 um wide, so the
        31.5 and 35 um squares of the first cut cannot be drawn.
-     - Hold, reference and Miller capacitors are repeated units of 14 um
-       width (14 x 23.5 um and 14 x 29 um), in the schematic too.
+     - Hold, reference and Miller capacitors are repeated units 13.5 um
+       wide (13.5 x 24.4 um and 13.5 x 30 um), in the schematic too, which
+       keeps Magic's MIM spacing (capm.11) to the next column's strip.
      - LVS of ``colbuf``; ``stability`` and ``settle`` on the units
 
 Changes to the plan
