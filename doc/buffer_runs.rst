@@ -25,8 +25,8 @@ them with ``make range``, ``make wake`` and ``make wake-time``, which call:
 All results below are from the schematic, with the kit's corners as
 ``signoff/ascolgate.limits.toml`` defines them and the crossing corners as
 ``benches/records.toml`` defines them. The range, wake and bias-up tables
-were made on the repaired pair of commit ``COMMIT_REC`` (each buffer on its own
-sampled reference, the Miller path switched at gate-off), with ``JOBS=4``.
+were made on the repaired pair of commit ``5fff18f`` (each buffer on its own
+sampled reference, the Miller path switched at gate-off), with ``JOBS=2``.
 The skew table names its own run.
 
 Output range
@@ -57,39 +57,40 @@ few millivolts.
      - ``range_error_mv``
      - ``range_spread_mv``
    * - tt
-     - -1.5
-     - -1.1
-     - -4.9
-     - 5.6
-     - 4.9
+     - -1.4
+     - -0.6
+     - -0.4
+     - 1.4
+     - 1.0
    * - ss_cold
-     - -1.8
-     - -0.2
-     - -10.5
-     - 10.6
-     - 10.4
+     - -1.4
+     - 0.9
+     - -7.9
+     - 8.0
+     - 8.9
    * - ss_hot
-     - -4.0
-     - -0.8
-     - -0.5
+     - -2.1
+     - 0.2
+     - 1.9
+     - 2.1
      - 4.0
-     - 3.5
    * - ff_hot
-     - -1.9
-     - -3.7
-     - -7.3
-     - 9.6
-     - 8.2
+     - -1.6
+     - -0.9
+     - -0.6
+     - 1.7
+     - 1.1
 
-The errors are for ``busr``. The two buffers agree within 0.3 mV from 0.13 to
-0.69 V at every corner, and within 2.3 mV at 0.85 V (ff_hot). From 0.21 to
-0.69 V the error stays within 1 mV of its mean at every corner. Above that it
-grows: at ff_hot it reaches -3.7 mV at 0.77 V and -7.3 mV at 0.85 V, and at
-ss_cold -10.5 mV at 0.85 V. These runs do not show the cause. In the pixel
-runs of ``doc/records.rst`` a full-scale column reaches 0.65 V at ss_cold and
-0.76 V at ff, 1.71 V and 85 C, plus up to 0.05 V from the reset-sample delay,
-so the top of this range is used only at the fast corners, and the linearity
-row at ff_hot is the check that matters there.
+The errors are for ``busr``. The two buffers agree within 0.4 mV at every
+level and corner. From 0.13 to 0.77 V the error stays within 3 mV at every
+corner, and at tt, ss_hot and ff_hot it stays so up to 0.85 V. At ss_cold it
+falls to -7.9 mV at 0.85 V. In the pixel runs of ``doc/records.rst`` a
+full-scale column reaches 0.65 V at ss_cold, plus up to 0.05 V from the
+reset-sample delay, so that end of the range is not used there.
+
+Before the nfet was added beside the Miller switch's pfets, the same run
+bent at the top at ff_hot (-7.3 mV at 0.85 V), and the linearity row missed
+there (``doc/failures.rst``).
 
 Held difference across the wake
 -------------------------------
@@ -105,28 +106,17 @@ worst change is printed as ``wake_shift_mv``.
    :header-rows: 1
 
    * - Corner
-     - Change at vs = 0.3 V (mV)
-     - Change at vs = 0.7 V (mV)
      - ``wake_shift_mv``
    * - tt
-     - 0.11
-     - 0.49
-     - 0.49
+     - 0.53
    * - ss_cold
-     - 0.16
-     - 0.37
-     - 0.37
+     - 0.62
    * - ss_hot
-     - 0.30
-     - 0.80
-     - 0.80
+     - 0.93
    * - ff_hot
-     - 0.07
-     - 0.23
-     - 0.47
+     - 0.79
 
-The change grows with the difference, by about 0.1 to 0.2 % of it, and stays
-below 0.9 mV at every corner.
+The change stays below 1 mV at every corner.
 
 Bias-up time at wake
 --------------------
@@ -160,52 +150,53 @@ back. The deck prints two times:
      - ``tail_up_ns``
      - ``bias_up_ns``
    * - tt
-     - 425.5
+     - 425.3
      - 104.1
-     - 25.4
-     - 33.5
+     - 25.8
+     - 34.5
    * - ss_cold
-     - 386.5
+     - 386.2
      - 95.4
-     - 27.8
-     - 36.3
+     - 28.4
+     - 37.9
    * - ss_hot
-     - 439.1
+     - 438.8
      - 107.1
-     - 24.5
-     - 32.6
+     - 25.6
+     - 35.7
    * - ff_hot
-     - 464.3
+     - 464.1
      - 112.5
-     - 23.0
-     - 30.8
+     - 26.5
+     - 71.0
    * - ff_hot_low
-     - 434.4
+     - 434.2
      - 106.4
-     - 23.8
-     - 32.6
+     - 27.2
+     - 73.6
    * - ff_cold
      - 413.6
      - 101.5
-     - 26.0
-     - 34.1
+     - 26.3
+     - 34.8
    * - ss_hot_passives_low
-     - 437.7
+     - 437.5
      - 106.8
-     - 24.6
-     - 33.1
+     - 25.6
+     - 35.7
    * - ff_cold_passives_high
-     - 415.4
+     - 415.2
      - 101.9
-     - 25.8
-     - 33.3
+     - 26.2
+     - 34.4
 
-The tails are up within 23.0 to 27.8 ns and the whole supply current within
-30.8 to 36.3 ns at every corner, inside the 40 ns budget. In the first cut the
-whole supply current took 80 to 114 ns, because the tail node rose from
-``vcm`` and the input devices coupled that step onto both plates of the hold
-capacitor. With the counter-charge on both inputs the inputs stay near
-``vcm`` through the wake, and the output stage comes up with the tails.
+The tails are up within 25.6 to 28.4 ns at every corner, inside the 40 ns
+budget. The whole supply current is up within 34.4 to 37.9 ns except at
+ff_hot and ff_hot_low, where it takes 71.0 and 73.6 ns, over the budget. The
+settling row still holds there, because the output-select half-clock
+follows. In the first cut the whole supply current took 80 to 114 ns at
+every corner, because the tail node rose from ``vcm`` and the input devices
+coupled that step onto both plates of the hold capacitor.
 
 Hand-over and skew
 ------------------
@@ -230,6 +221,9 @@ makes ``pre`` late. You run both skews with:
 .. code-block:: sh
 
    signoff sim signoff/ascolgate.toml settle glitch --samples 0 --at skew=-2e-9,2e-9
+
+The table below is from the first cut, at commit ``408e5d7``. It was not
+rerun on the repaired pair.
 
 .. list-table::
    :header-rows: 1
