@@ -35,32 +35,41 @@ columns of a bank.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit `0f0cd50` with an empty
-HOME, on 2026-12-21. Every figure is from the schematic (transistor-level
-SPICE, with junction areas and estimated wire loads); none is from an
-extracted layout yet. The worst corner is named. That run ended in
-`SIGNOFF OPEN`.
+Figures from `.ci/run` on a fresh clone of commit `2fa23ee` with an empty
+HOME, on 2026-12-22. `colbuf` was simulated from its extracted layout (Magic,
+capacitance only) and every other block from its schematic, with junction
+areas and estimated wire loads. The worst corner is named. That run ended in
+`SIGNOFF OPEN` for both `signoff/ascolgate.toml` and `signoff/colbuf.toml`.
+Later commits change only documents and the layout picture.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.23 mV | ss_cold | met on the schematic |
-| Hand-over glitch | at most 2 mV | 0.18 mV | ss_cold | met on the schematic |
-| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 398 uV | ff_hot | met on the schematic |
-| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.047 % | ff_hot | met on the schematic |
-| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 74.4 deg | ff_hot, 10 pF | met on the schematic |
-| Offset, column to column, sigma of 30 samples | at most 4 mV | 1.81 mV | tt | met on the schematic |
-| Pair current, active | at most 0.8 mA | 0.298 mA | tt | met on the schematic |
-| Pair current, gated off | at most 1 uA | 0.0003 uA | tt | met on the schematic |
-| Whole channel, gain at typical (both gains) | at most 10 % | 3.28 % | tt | met on the schematic |
-| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.54 % | ss_cold | met on the schematic |
-| CTIA phase margin in reset | at least 55 deg | 65.3 deg | ff_hot | met on the schematic |
-| Settling at a 10 MHz column clock (stretch) | at most 2 mV | 143 mV | ss_cold | missed, gates nothing |
-| Noise at most 300 uV (stretch) | at most 300 uV | 398 uV | ff_hot | missed, gates nothing |
+| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 3.87 mV (ss_cold 3.13, tt 1.00, ff_hot 0.75) | ss_hot | missed, pending |
+| Hand-over glitch | at most 2 mV | 0.019 mV | ff_hot | met |
+| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 401 uV | ff_hot | met |
+| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.067 % | ss_hot | met |
+| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 75.4 deg | ff_hot, 10 pF | met |
+| Offset, column to column, sigma of 30 samples | at most 4 mV | 2.15 mV | tt | met |
+| Pair current, active | at most 0.8 mA | 0.364 mA | tt | met |
+| Pair current, gated off | at most 1 uA | 0.0005 uA | tt | met |
+| Whole channel, gain at typical (both gains) | at most 10 % | 4.31 % | tt | met |
+| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.23 % | ss_hot | met |
+| CTIA phase margin in reset | at least 55 deg | 65.3 deg | ff_hot | met |
+| `vcm` source phase margin, 64-column load | at least 55 deg | 61.9 deg | ss_cold | met |
+| Bias and `vcm` source current (own row) | at most 50 uA | 48.1 uA | ff_hot | met |
+| `vcm` difference between the sample openings (own row) | at most 100 uV | 95.9 uV | ss_hot | met |
+| Lowest hold plate after gate-off (own row) | at least -0.2 V | -0.076 V | ff_hot | met |
+| Settling at a 10 MHz column clock (stretch) | at most 2 mV | not measured at ss_cold (the script refuses a step under 400 mV) | ss_cold | missed, gates nothing |
+| Noise at most 300 uV (stretch) | at most 300 uV | 401 uV | ff_hot | missed, gates nothing |
 | Model agreement, logic bench and reset, sequencer flow | | | | not built, pending |
 
-Settling, glitch and stability bind on the extracted layout, which does not
-exist yet, so those rows stay open in `signoff/pending` (`colbuf-layout`)
-although the schematic meets them.
+The drawn pair is one strip 15.00 um wide and 416.8 um tall (6252 um2), with
+every capacitor as a 13.5 um wide MIM unit over the devices
+(`doc/colbuf_layout.png`, drawn by `make layout-png`). DRC (the kit's KLayout
+deck and Magic's full rules) and LVS pass in `signoff run
+signoff/colbuf.toml`, the extraction gives 1207 fF of wiring capacitance, and
+the planted layout slip is caught by LVS. That configuration's settling row
+gives the same figures as the table above.
 
 ## Using it
 
@@ -103,10 +112,13 @@ that every failing item is listed in `signoff/pending`.
 ## Open items
 
 Everything that is not met or not built yet is in `signoff/pending`, which
-`make test` prints before it runs `signoff`. The model, the logic bench and
-the sequencer's flow, the colbuf layout, the datasheet and the planted faults
-are not built yet. The settling, glitch and stability rows bind on the
-extracted layout, so they stay open until the colbuf layout exists even where
-the schematic meets them. Outside the rows, the overload run misses the
-design review's rule at five of eight corners (`doc/records.rst`), and the
-column source is not saturated down to the plan's 0.06 V.
+`make test` prints before it runs `signoff`. Settling misses at ss_hot and
+ss_cold with the extracted pair, because the nfet that keeps the Miller path
+closed at ff moved the compensation at ss. The planted `seldrv` fault cannot
+be counted as caught until that row is met. The first read after a long idle
+dips the live pair's inverting input below the plan's -0.2 V. The model, the
+logic bench and the sequencer's flow, the datasheet and the model's and the
+logic's planted faults are not built yet. Outside the rows, the overload run
+and the buffer pair's crossing and mismatch records were not rerun on the
+repaired pair, and the column source is not saturated down to the plan's
+0.06 V.
