@@ -30,8 +30,10 @@ xmparkp park pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2
 xmparkn park pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
 * reset buffer: tail and input pair
-xmtailr comr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* 6:1 from the pfet diode, 60 uA, for input gm against noise and for slew into the larger Cc
+xmtailr comr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+* 9:1 from the pfet diode, 73 to 85 uA over the corners. The input gm sets the
+* closed-loop time constant against Cc: at 60 uA the bus still settled with a
+* 17 ns tail at ss, 3.9 mV short at the sample instant on the extracted pair.
 xm1r dr inr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * 40 um2 for offset, body on its own well at the tail node to avoid body effect at 1.71 V
 xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -79,11 +81,16 @@ xmmilrn xr pre millr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2
 * floating side falls below ground. Low Vt and four units wide, because xr sits
 * near 0.8 V at ss. The nfet closes the path where xr sits low, at ff and
 * while the output rises, where the pfets alone let go of the Miller
-* capacitor and the top of the range lost up to 10 mV.
+* capacitor and the top of the range lost up to 10 mV. While the pair is off
+* the floating plate sits above the output by xr's level at gate-off, so the
+* nfet (gate at vss) stays off as long as the hold plates stay above about
+* -0.2 V, the floor that the power bench reports.
 xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.6
-* about 1.6 kohm, and 1.8 kohm with the switch, above 1/gm of the output nfet,
-* which moves the zero into the left half-plane. l = 0.6 is the shortest that
-* draws clean, because Magic's P+ poly.1a flags the generator's 0.5.
+* 1.41 to 1.75 kohm over the corners. The switch adds 0.35 kohm at ff and 85 C
+* to 1.4 kohm at ss and -20 C, so the nulling resistance stays above 1/gm of
+* the output nfet (about 0.75 kohm at ss), which moves the zero into the left
+* half-plane. l = 0.6 is the shortest that draws clean, because Magic's P+
+* poly.1a flags the generator's 0.5.
 xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
 xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
 xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
@@ -125,7 +132,7 @@ xmonr outr osel busr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2
 xmopr outr osel_b busr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=9.6 as=9.6 pd=33.2 ps=33.2
 
 * signal buffer: tail and input pair
-xmtails coms pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmtails coms pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
 xm1s ds ins coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 

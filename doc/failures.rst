@@ -303,11 +303,23 @@ rises. An nfet of w = 2 um on ``pre`` beside the pfets brings the INL back to
 0.04 % at ff_hot and ss_hot on the schematic. An nfet of 1 um left 1.3 % at
 ss_hot.
 
-Settling at ss_hot after the Miller switch change
--------------------------------------------------
+Settling at ss after the Miller switch change
+---------------------------------------------
 
-The nfet beside the Miller pfets lowers the switch's resistance at ss, where
-the first-stage output sits near 0.8 V, and moves the compensation zero.
-Settling at ss_hot went from 1.24 to 2.32 mV on the schematic (4 um: 2.38 mV,
-1 um: 2.11 mV). A longer nulling resistor (l = 1.0) made it worse, 2.38 mV at
-ss_hot and 3.05 mV at ss_cold. This is open and listed in ``signoff/pending``.
+With the nfet beside the Miller pfets, settling at ss_hot went from 1.24 to
+2.32 mV on the schematic (4 um: 2.38 mV, 1 um: 2.11 mV), and the extracted
+pair gave 3.87 mV at ss_hot and 3.13 mV at ss_cold. A longer nulling resistor
+(l = 1.0) made it worse, 2.38 mV at ss_hot and 3.05 mV at ss_cold on the
+schematic. The cause was not the switch itself. The rising line overshot by
+about 39 mV after the hand-over and then decayed with a single 17 ns time
+constant, while the two inputs still differed by about 20 mV: the loop was
+linear and slow. At ss and 85 C the input pfets have a threshold near 0.96 V,
+so the 60 uA tail gave them only about 0.28 mS against the 2.48 pF Miller
+capacitor. The nfet only moved the size of the overshoot. Three sizings were
+tried on the schematic at ss_hot with the nfet kept: a 90 uA tail (0.80 mV),
+a 120 uA tail (0.55 mV) and shorter mirror loads of 4/2 with the 90 uA tail
+(0.83 mV); dropping one Miller unit gave 0.32 mV but costs noise. The design
+now carries a 90 uA tail (9:1 from the diode): 0.45 mV at tt, 1.33 mV at
+ss_hot, 1.24 mV at ss_cold and 0.45 mV at ff_hot on the extracted pair, and
+0.55 mA active at typical, run of the tail change before its commit (the CI
+run that the README names repeats these rows).

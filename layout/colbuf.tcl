@@ -39,7 +39,7 @@ set buffer {
     {pair% B}
     {pair% A}
     {gap 2.0}
-    {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
+    {xmtail% p 10 0.5 9 com% pbias vdd vdd body}
     {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
     {xmcount%p p 4 1 1 counter% com% vdd vdd {}}
     {xmcount%q p 1 0.15 1 counter% pre vdd vdd {}}
