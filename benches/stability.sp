@@ -26,6 +26,8 @@ xbuffer inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd 0 colbuf
 
 * Each buffer's own reference floats on its capacitor while the pair is
 * awake, so very large inductors hold it at vcm for the operating point.
+* With 2 pF their tank sits near 1 Hz, three decades below the sweep's
+* 1 kHz start, so they need not be as large as the noise bench's 1e14 H.
 lrefr vcm xbuffer.refr 1e10
 lrefs vcm xbuffer.refs 1e10
 

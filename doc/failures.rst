@@ -321,5 +321,5 @@ a 120 uA tail (0.55 mV) and shorter mirror loads of 4/2 with the 90 uA tail
 (0.83 mV); dropping one Miller unit gave 0.32 mV but costs noise. The design
 now carries a 90 uA tail (9:1 from the diode): 0.45 mV at tt, 1.33 mV at
 ss_hot, 1.24 mV at ss_cold and 0.45 mV at ff_hot on the extracted pair, and
-0.55 mA active at typical, run of the tail change before its commit (the CI
-run that the README names repeats these rows).
+0.55 mA active at typical on the schematic (signoff sim of the settling and
+power benches on the circuits of commit ``03a9de6``).

@@ -78,11 +78,9 @@ limits and the four crossings, on the circuits of commit ``f393d66``:
 Every figure meets its row (55 degrees, 100 uV) and the plan's 25 uA budget.
 The worst phase margin is at ff, -20 C with high passives, sinking 150 uA
 with only the reference capacitors on ``vcm``. The worst shift is a bright row
-after a dark one at ss_hot, 95.9 uV, close to its limit. The buffer pair's
-crossing runs (settling, offset, stability, the power bench) and the
-mismatch runs of ``make mc`` were started on the repaired pair and stopped
-before they finished, so they were not recorded. The tables below are from
-the first cut.
+after a dark one at ss_hot, 95.9 uV, close to its limit. With the pair's
+wider tails (commit ``03a9de6``) the crossing runs below gave the same
+``vcm`` figures at every crossing.
 
 Corners
 -------
@@ -297,20 +295,28 @@ has no row, to the level that the plan gives.
      - ``dsh``, ``colbuf``
      - ``diff_mv`` of one nominal sample, which shows only a systematic
        offset, because the 4 mV limit is a sigma over mismatch
+   * - ``power``
+     - ``colbuf``, ``bias``, ``vcmbuf``
+     - ``active_ma`` at most 0.8, ``off_ua`` at most 1, ``bias_ua`` at most
+       50, ``plate_floor_v`` at least -0.2
+   * - ``vcm_loop``, ``vcm_shift``
+     - ``vcmbuf``, ``bias``
+     - see the ``vcm`` table above
    * - ``pixel_dc``
      - ``pixsf``, ``colsrc``, ``bias``, ``ctia``
-     - column levels inside 0.13 to 0.85 V, ``vcm`` source at most about
-       1 kohm
+     - column levels inside 0.13 to 0.85 V
 
 You run them with ``make crossings``, which calls:
 
 .. code-block:: sh
 
-   signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
+   signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability vcm_loop vcm_shift power --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 4
 
-The tables were made with ``JOBS=2`` on the circuits of commit ``408e5d7``.
-The settling deck also runs the 10 MHz stretch row at each corner, because
-``benches/records.toml`` includes the limits.
+The tables were made with ``JOBS=4`` on the circuits of commit ``03a9de6``,
+the repaired pair with its 90 uA tails, all blocks from their schematics. The
+settling deck also runs the 10 MHz stretch row at each corner, because
+``benches/records.toml`` includes the limits. ``ss_cold`` is a corner of the
+limits too, and is listed here because the crossing list starts from it.
 
 .. list-table::
    :header-rows: 1
@@ -321,36 +327,56 @@ The settling deck also runs the 10 MHz stretch row at each corner, because
      - ``ctia_loop.pm_deg``
      - ``offset.diff_mv``
      - ``settle.error_mv`` at 10 MHz (stretch)
+     - ``power.active_ma``
+     - ``power.bias_ua``
+     - ``power.plate_floor_v``
    * - ss_cold
-     - 1.23
-     - 85.70
-     - 65.94
-     - -0.008
-     - 143.38
+     - 0.91
+     - 103.5
+     - 65.9
+     - -0.020
+     - 30.83
+     - 0.498
+     - 41.9
+     - 0.188
    * - ff_hot_low
-     - 0.66
-     - 74.88
-     - 64.86
-     - -0.023
-     - 34.02
+     - 0.53
+     - 82.0
+     - 64.9
+     - -0.020
+     - 13.70
+     - 0.484
+     - 47.0
+     - 0.043
    * - ff_cold
-     - 0.59
-     - 74.50
-     - 65.08
-     - -0.029
-     - 25.98
+     - 0.36
+     - 82.1
+     - 65.1
+     - -0.027
+     - 3.12
+     - 0.539
+     - 45.5
+     - 0.120
    * - ss_hot_passives_low
-     - 0.62
-     - 75.97
-     - 64.29
-     - -0.015
-     - 58.11
+     - 0.35
+     - 86.3
+     - 64.3
+     - -0.017
+     - 9.61
+     - 0.529
+     - 44.9
+     - 0.182
    * - ff_cold_passives_high
-     - 0.70
-     - 83.24
-     - 67.02
+     - 0.46
+     - 91.1
+     - 67.0
      - -0.031
-     - 113.04
+     - 14.65
+     - 0.557
+     - 45.2
+     - 0.122
+
+The gated pair drew at most 0.055 uA (ff_hot_low).
 
 .. list-table::
    :header-rows: 1
@@ -366,58 +392,58 @@ The settling deck also runs the 10 MHz stretch row at each corner, because
    * - ss_cold
      - 0.151
      - 0.646
-     - 0.273
-     - 551
+     - 0.237
+     - 169
      - 272
      - 1.90
      - 46.98
    * - ff_hot_low
      - 0.270
      - 0.763
-     - 0.218
-     - 437
+     - 0.238
+     - 180
      - 359
      - 1.96
      - 46.82
    * - ff_cold
      - 0.186
      - 0.680
-     - 0.203
-     - 417
+     - 0.263
+     - 134
      - 331
      - 1.92
      - 47.13
    * - ss_hot_passives_low
      - 0.236
      - 0.729
-     - 0.225
-     - 435
+     - 0.237
+     - 234
      - 309
      - 1.95
      - 46.81
    * - ff_cold_passives_high
      - 0.186
      - 0.680
-     - 0.269
-     - 553
+     - 0.263
+     - 115
      - 331
      - 1.92
      - 47.13
 
-Stability of both amplifiers, settling and the column levels hold at every
-crossing. The worst settling error is 1.23 mV, on ``buss`` in the down case
-at ss_cold. These settling figures include the following column, which takes
-the bus at the sample instant, and the delayed rising edges of ``osel`` and
-``pre``. The 10 MHz stretch row is missed at every crossing. The lowest
-inverting input of the live pair between wake and sample instant
-(``input_min_v``) is -0.234 V at ff_cold and -0.169 to -0.190 V at the other
-crossings.
+Every row holds at every crossing. The worst settling error is 0.91 mV, on
+``busr`` in the up case at ss_cold. These figures include the following
+column, which takes the bus at the sample instant, and the delayed rising
+edges of ``osel`` and ``pre``. The 10 MHz stretch row is missed at every
+crossing. The lowest inverting input of the live pair between wake and
+sample instant (``input_min_v``) is -0.46 V at ss_cold, -0.38 to -0.39 V at
+ff_cold, ff_cold_passives_high and ss_hot_passives_low, and -0.10 V at
+ff_hot_low. This is the first read after a long idle, which is listed in
+``signoff/pending``.
 
 The column line spans 0.151 to 0.763 V, and with the 0.05 V of the
-reset-sample delay it stays inside 0.13 to 0.85 V. ``vcm`` follows the poly
-resistor, from 0.203 V with low passives to 0.273 V with high passives. The
-CTIA gain is 46.8 to 47.1 dB, under the plan's 50 dB target, as it is at the
-four corners of CI (46.8 to 47.2 dB). The linearity row is what binds it.
+reset-sample delay it stays inside 0.13 to 0.85 V. The CTIA gain is 46.8 to
+47.1 dB, under the plan's 50 dB target, as it is at the four corners of CI.
+The linearity row is what binds it.
 
 Clamp tied off
 --------------
@@ -504,10 +530,87 @@ Before the change the same deck read -65.67 mV at 0.3 V and -152.62 mV at
 Not run at the crossings
 ------------------------
 
-The glitch, noise, linearity, chain, power, range and wake decks were not run
+The glitch, noise, linearity, chain, range and wake decks were not run
 at the crossings, and no mismatch samples were taken there. The bias-up time
 of the pair at wake (finding R12) is recorded at the crossings on the buffer
 pair page.
+
+Mismatch runs
+-------------
+
+``make mc`` runs the offset bench with 30 fixed-seed mismatch samples at tt,
+ss_cold and ff_hot, and the whole channel with 10 samples at tt:
+
+.. code-block:: sh
+
+   signoff sim signoff/ascolgate.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/signoff/mc-offset
+   signoff sim benches/records.toml chain --corner tt --samples 10 -j 4 --out build/signoff/mc-chain
+
+The figures below are from ``make mc JOBS=4`` on the circuits of commit
+``03a9de6``. The offset runs simulate the pair from its extracted layout,
+because ``signoff/ascolgate.toml`` gives ``colbuf`` its layout, and every
+other block from its schematic. The chain runs take every block from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Least sample (mV)
+     - Greatest sample (mV)
+   * - tt
+     - 2.16
+     - -4.83
+     - 3.54
+   * - ss_cold
+     - 2.21
+     - -4.84
+     - 3.79
+   * - ff_hot
+     - 2.16
+     - -5.19
+     - 3.07
+
+The sigma stays within the specification's 4 mV at all three corners.
+
+The chain's ratio of two adjacent columns, held to the specification's 3 %
+in every sample (the record's own row ``chain_mismatch``), is missed in one
+sample of ten:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - ``ratio_error_pct``
+     - 1.00
+     - 3.89
+     - 1.07
+     - 0.36
+     - 1.08
+     - 1.67
+     - 1.87
+     - 1.33
+     - 0.90
+     - 1.48
+
+The nominal sample gives 0.36 %. The dimmer column reads about 194 mV, so
+each millivolt of a column's own offset moves the ratio by about 0.5 %, and a
+column offset of 2.2 mV sigma spreads the ratio by about 1.3 % on its own.
+The specification holds the ratio at every corner, not over mismatch, and
+its offset row is met. The miss is listed in ``signoff/pending``. The gain
+error at typical stays between 2.56 and 4.69 % over the samples, within the
+specification's 10 %.
 
 Offset over 200 samples
 -----------------------
