@@ -30,15 +30,15 @@ xmparkp park pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2
 xmparkn park pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
 * reset buffer: tail and input pair
-xmtailr comr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
-* 9:1 from the pfet diode, 73 to 85 uA over the corners. The input gm sets the
-* closed-loop time constant against Cc: at 60 uA the bus still settled with a
-* 17 ns tail at ss, 3.9 mV short at the sample instant on the extracted pair.
-xm1r dr inr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* 40 um2 for offset, body on its own well at the tail node to avoid body effect at 1.71 V
-xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* The inputs stay at 40 um, because at 80 um their gate charge shifts every held
-* level at wake by about 0.13 V.
+xmtailr comr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* 6:1 from the pfet diode, 60 uA, which the line power budget allows for two
+* awake pairs. A wider tail settles faster but breaks that budget.
+xm1r dr inr comr comr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* Short and wide for gm: at ss and 85 C the threshold is near 0.96 V, and at
+* 40/1 the loop settled with a 17 ns tail, 3.9 mV short on the extracted pair.
+* 30 um2 holds the offset, and the gate keeps 0.75 of the charge of 40/1 at
+* wake. Body on its own well at the tail node, against body effect at 1.71 V.
+xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * reset buffer: local reference
 * The non-inverting input takes its gate charge at wake from its own
@@ -91,11 +91,11 @@ xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.6
 * the output nfet (about 0.75 kohm at ss), which moves the zero into the left
 * half-plane. l = 0.6 is the shortest that draws clean, because Magic's P+
 * poly.1a flags the generator's 0.5.
-xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-* 2.48 pF in three units, which sets the integrated noise. 3.5 pF misses
-* settling at ss and 85 C. Units wider than 13.5 um come closer than capm.11's
+xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+* 2.15 pF in three units, which sets the integrated noise with the input gm.
+* 2.48 pF left 1.23 mV at ss and 85 C on the schematic, too close once drawn. Units wider than 13.5 um come closer than capm.11's
 * 1.34 um to the next strip's at the 15 um pitch.
 
 * reset buffer: gating, every output gate to its rail
@@ -132,9 +132,9 @@ xmonr outr osel busr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2
 xmopr outr osel_b busr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=9.6 as=9.6 pd=33.2 ps=33.2
 
 * signal buffer: tail and input pair
-xmtails coms pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
-xm1s ds ins coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmtails coms pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm1s ds ins coms coms sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * signal buffer: local reference
 xmrefs refs pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
@@ -159,9 +159,9 @@ xmmils3 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4
 xmmils4 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmilsn xs pre mills vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.6
-xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
 
 * signal buffer: gating
 xmss coms pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2

@@ -39,7 +39,7 @@ set buffer {
     {pair% B}
     {pair% A}
     {gap 2.0}
-    {xmtail% p 10 0.5 9 com% pbias vdd vdd body}
+    {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
     {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
     {xmcount%p p 4 1 1 counter% com% vdd vdd {}}
     {xmcount%q p 1 0.15 1 counter% pre vdd vdd {}}
@@ -84,7 +84,7 @@ set bias {
 # Capacitor units and their spacing. At 13.5 um the units keep capm.11's
 # 1.34 um from the next strip's units.
 set mim_width 13.5
-set miller_unit 30
+set miller_unit 26
 set hold_unit 24.4
 set counter_unit 7
 set unit_gap 1.0
@@ -324,15 +324,16 @@ proc mos {name kind w l nf drain gate source body options cursor} {
 # load to the drains.
 proc pair_row {name drain gate common cursor} {
     global ring_right
-    set w 10
-    set l 1
+    set w 15
+    set l 0.5
     set ring [place $name sky130_fd_pr__pfet_01v8 [list w $w l $l nf 4 topc 1 botc 0 guard 1] $ring_right $cursor]
     lassign $ring left bottom right top
     set pitch [expr {$l + 0.29}]
     set low [expr {$bottom + 0.475}]
     set high [expr {$low + $w}]
     set pad_low [expr {$high + 0.205}]
-    set pad_half 0.48
+    # Gate pads stay clear of the next finger's pad at short lengths
+    set pad_half [expr {min(0.48, ($pitch - 0.14) / 2.0 - 0.01)}]
     set stripes {}
     for {set j 0} {$j <= 4} {incr j} {
         lappend stripes [expr {$right - 0.57 - (4 - $j) * $pitch}]
