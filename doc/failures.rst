@@ -315,11 +315,30 @@ about 39 mV after the hand-over and then decayed with a single 17 ns time
 constant, while the two inputs still differed by about 20 mV: the loop was
 linear and slow. At ss and 85 C the input pfets have a threshold near 0.96 V,
 so the 60 uA tail gave them only about 0.28 mS against the 2.48 pF Miller
-capacitor. The nfet only moved the size of the overshoot. Three sizings were
-tried on the schematic at ss_hot with the nfet kept: a 90 uA tail (0.80 mV),
-a 120 uA tail (0.55 mV) and shorter mirror loads of 4/2 with the 90 uA tail
-(0.83 mV); dropping one Miller unit gave 0.32 mV but costs noise. The design
-now carries a 90 uA tail (9:1 from the diode): 0.45 mV at tt, 1.33 mV at
-ss_hot, 1.24 mV at ss_cold and 0.45 mV at ff_hot on the extracted pair, and
-0.55 mA active at typical on the schematic (signoff sim of the settling and
-power benches on the circuits of commit ``03a9de6``).
+capacitor. The nfet only moved the size of the overshoot.
+
+A 90 uA tail settled the extracted pair within 1.33 mV at every corner
+(commit ``03a9de6``), but it raised the active current at typical from 0.41
+to 0.55 mA on the schematic, and two awake pairs at that current break the
+line power budget of the plan. A 120 uA tail, shorter mirror loads and a
+control branch at half current were also tried on the schematic at ss_hot
+(0.55, 0.83 and 1.74 mV; the last lost the pull-up at ss_cold, 5.1 mV).
+
+The design now keeps the 60 uA tail and takes gm from the input pair's
+shape: 60/0.5 in place of 40/1, with the Miller capacitor at 2.15 pF (three
+13.5 x 26 um units). On the schematic at ss_hot, 40/0.5 gave 1.39 mV, 60/0.5
+1.23 mV, and 60/0.5 with the smaller capacitor 0.72 mV. With the extracted
+pair of commit ``339c5e4`` settling is 0.46 mV at tt, 1.31 mV at ss_hot,
+1.53 mV at ss_cold and 0.52 mV at ff_hot (signoff sim of the settling bench
+of ``signoff/colbuf.toml``). Noise, offset, linearity, stability and power
+at the corners of their rows are in the README's results.
+
+Input gates shorted to the dummies at l = 0.5
+---------------------------------------------
+
+When the input pair went to l = 0.5, LVS of the drawn pair merged each input
+with its tail node. The metal1 pads over the gate contacts kept their 0.96 um
+width, which at the shorter finger pitch of 0.79 um joined each device's gate
+pad to the pad of the dummy beside it, and the dummies sit on the common
+source. The pads now take the finger pitch less the metal1 spacing, and LVS
+and DRC pass.
