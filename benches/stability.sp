@@ -38,6 +38,10 @@ rwires buss loads sky130_fd_pr__res_generic_m3 w=1 l=500
 xloadr loadr 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 xloads loads 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
+* Start the operating point at the loop's levels, because at ff and -20 C
+* the solver does not find them from zero.
+.nodeset v(outr)=0.45 v(outs)=0.45 v(inr)=0.25 v(ins)=0.25
+
 * break the reset loop at the op-amp output
 lbreakr outr loopr 1e6
 cinjectr loopr injectr 1
