@@ -95,8 +95,9 @@ xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
 xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
 xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
 * 2.15 pF in three units, which sets the integrated noise with the input gm.
-* 2.48 pF left 1.23 mV at ss and 85 C on the schematic, too close once drawn. Units wider than 13.5 um come closer than capm.11's
-* 1.34 um to the next strip's at the 15 um pitch.
+* 2.48 pF left 1.23 mV at ss and 85 C on the schematic, too close once
+* drawn. Units wider than 13.5 um come closer than capm.11's 1.34 um to the
+* next strip's at the 15 um pitch.
 
 * reset buffer: gating, every output gate to its rail
 xmsr comr pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2

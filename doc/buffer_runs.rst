@@ -25,8 +25,9 @@ them with ``make range``, ``make wake`` and ``make wake-time``, which call:
 All results below are from the schematic, with the kit's corners as
 ``signoff/ascolgate.limits.toml`` defines them and the crossing corners as
 ``benches/records.toml`` defines them. The range, wake and bias-up tables
-were made on the repaired pair of commit ``5fff18f`` (each buffer on its own
-sampled reference, the Miller path switched at gate-off), with ``JOBS=2``.
+were made on the repaired pair of commit ``339c5e4`` (each buffer on its own
+sampled reference, the Miller path switched at gate-off, input pairs of
+60/0.5), with ``JOBS=3`` and ``JOBS=4``.
 The skew table names its own run.
 
 Output range
@@ -57,29 +58,29 @@ few millivolts.
      - ``range_error_mv``
      - ``range_spread_mv``
    * - tt
-     - -1.4
-     - -0.6
-     - -0.4
-     - 1.4
-     - 1.0
-   * - ss_cold
-     - -1.4
-     - 0.9
-     - -7.9
-     - 8.0
-     - 8.9
-   * - ss_hot
-     - -2.1
-     - 0.2
-     - 1.9
-     - 2.1
-     - 4.0
-   * - ff_hot
      - -1.6
-     - -0.9
-     - -0.6
-     - 1.7
-     - 1.1
+     - -1.5
+     - -1.4
+     - 1.8
+     - 0.4
+   * - ss_cold
+     - -1.2
+     - -0.2
+     - -8.7
+     - 8.9
+     - 8.7
+   * - ss_hot
+     - -2.4
+     - -1.9
+     - -1.0
+     - 2.6
+     - 1.6
+   * - ff_hot
+     - -2.4
+     - -2.2
+     - -1.9
+     - 2.9
+     - 0.9
 
 The errors are for ``busr``. The two buffers agree within 0.4 mV at every
 level and corner. From 0.13 to 0.77 V the error stays within 3 mV at every
@@ -108,13 +109,13 @@ worst change is printed as ``wake_shift_mv``.
    * - Corner
      - ``wake_shift_mv``
    * - tt
-     - 0.53
+     - 0.31
    * - ss_cold
-     - 0.62
+     - 0.47
    * - ss_hot
-     - 0.93
+     - 0.20
    * - ff_hot
-     - 0.79
+     - 0.53
 
 The change stays below 1 mV at every corner.
 
@@ -150,49 +151,49 @@ back. The deck prints two times:
      - ``tail_up_ns``
      - ``bias_up_ns``
    * - tt
-     - 425.3
-     - 104.1
-     - 25.8
-     - 34.5
+     - 433.0
+     - 106.1
+     - 25.2
+     - 32.7
    * - ss_cold
-     - 386.2
-     - 95.4
-     - 28.4
-     - 37.9
+     - 394.0
+     - 97.5
+     - 27.9
+     - 36.2
    * - ss_hot
-     - 438.8
-     - 107.1
-     - 25.6
-     - 35.7
+     - 446.9
+     - 109.1
+     - 25.0
+     - 34.0
    * - ff_hot
-     - 464.1
-     - 112.5
-     - 26.5
-     - 71.0
+     - 472.7
+     - 114.7
+     - 25.4
+     - 65.2
    * - ff_hot_low
-     - 434.2
-     - 106.4
-     - 27.2
-     - 73.6
+     - 443.4
+     - 108.8
+     - 26.0
+     - 68.3
    * - ff_cold
-     - 413.6
-     - 101.5
-     - 26.3
-     - 34.8
+     - 421.2
+     - 103.5
+     - 25.7
+     - 32.9
    * - ss_hot_passives_low
-     - 437.5
-     - 106.8
-     - 25.6
-     - 35.7
+     - 446.1
+     - 109.0
+     - 25.1
+     - 34.0
    * - ff_cold_passives_high
-     - 415.2
-     - 101.9
-     - 26.2
-     - 34.4
+     - 422.4
+     - 103.7
+     - 25.6
+     - 32.4
 
-The tails are up within 25.6 to 28.4 ns at every corner, inside the 40 ns
-budget. The whole supply current is up within 34.4 to 37.9 ns except at
-ff_hot and ff_hot_low, where it takes 71.0 and 73.6 ns, over the budget. The
+The tails are up within 25.0 to 27.9 ns at every corner, inside the 40 ns
+budget. The whole supply current is up within 32.4 to 36.2 ns except at
+ff_hot and ff_hot_low, where it takes 65.2 and 68.3 ns, over the budget. The
 settling row still holds there, because the output-select half-clock
 follows. In the first cut the whole supply current took 80 to 114 ns at
 every corner, because the tail node rose from ``vcm`` and the input devices

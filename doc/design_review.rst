@@ -90,7 +90,8 @@ First review
    * - R10
      - serious
      - Low-Vt inputs give an offset sigma of about 3.5 mV.
-     - Regular pfet_01v8 inputs of 40 um2 or more.
+     - Regular pfet_01v8 inputs of 30 um2 (60/0.5), 40 um2 in the first
+       cut.
      - ``offset`` (30 samples); the 200-sample run in ``doc/records.rst``
    * - R11
      - minor
@@ -212,7 +213,7 @@ Review of the first cut
        and at the 15 um pitch a MIM is at most about 14 um wide, so the
        31.5 and 35 um squares of the first cut cannot be drawn.
      - Hold, reference and Miller capacitors are repeated units 13.5 um
-       wide (13.5 x 24.4 um and 13.5 x 30 um), in the schematic too, which
+       wide (13.5 x 24.4 um and 13.5 x 26 um), in the schematic too, which
        keeps Magic's MIM spacing (capm.11) to the next column's strip.
      - LVS of ``colbuf``; ``stability`` and ``settle`` on the units
 

@@ -79,8 +79,8 @@ Every figure meets its row (55 degrees, 100 uV) and the plan's 25 uA budget.
 The worst phase margin is at ff, -20 C with high passives, sinking 150 uA
 with only the reference capacitors on ``vcm``. The worst shift is a bright row
 after a dark one at ss_hot, 95.9 uV, close to its limit. With the pair's
-wider tails (commit ``03a9de6``) the crossing runs below gave the same
-``vcm`` figures at every crossing.
+retuned input pairs (commit ``339c5e4``) the crossing runs below gave the
+same ``vcm`` figures at every crossing.
 
 Corners
 -------
@@ -312,9 +312,17 @@ You run them with ``make crossings``, which calls:
 
    signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability vcm_loop vcm_shift power --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 4
 
-The tables were made with ``JOBS=4`` on the circuits of commit ``03a9de6``,
-the repaired pair with its 90 uA tails, all blocks from their schematics. The
-settling deck also runs the 10 MHz stretch row at each corner, because
+The tables were made with ``JOBS=3`` on the circuits of commit ``339c5e4``,
+all blocks from their schematics. In that run the stability deck found no
+operating point at ff_cold, so its ``.nodeset`` was added (commit
+``ae3f039``) and the stability deck alone was run again at the five
+crossings:
+
+.. code-block:: sh
+
+   signoff sim benches/records.toml stability --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 3
+
+The settling deck also runs the 10 MHz stretch row at each corner, because
 ``benches/records.toml`` includes the limits. ``ss_cold`` is a corner of the
 limits too, and is listed here because the crossing list starts from it.
 
@@ -323,7 +331,7 @@ limits too, and is listed here because the crossing list starts from it.
 
    * - Corner
      - ``settle.error_mv``
-     - ``stability.pm_deg`` (worst, 10 pF)
+     - ``stability.pm_deg`` (worst, at 10 pF unless named)
      - ``ctia_loop.pm_deg``
      - ``offset.diff_mv``
      - ``settle.error_mv`` at 10 MHz (stretch)
@@ -331,50 +339,50 @@ limits too, and is listed here because the crossing list starts from it.
      - ``power.bias_ua``
      - ``power.plate_floor_v``
    * - ss_cold
-     - 0.91
-     - 103.5
+     - 0.97
+     - 94.3 (2 pF)
      - 65.9
      - -0.020
-     - 30.83
-     - 0.498
+     - 21.72
+     - 0.383
      - 41.9
-     - 0.188
+     - 0.191
    * - ff_hot_low
-     - 0.53
-     - 82.0
+     - 0.55
+     - 74.1
      - 64.9
      - -0.020
-     - 13.70
-     - 0.484
+     - 10.79
+     - 0.353
      - 47.0
-     - 0.043
+     - 0.183
    * - ff_cold
-     - 0.36
-     - 82.1
-     - 65.1
-     - -0.027
-     - 3.12
-     - 0.539
-     - 45.5
-     - 0.120
-   * - ss_hot_passives_low
      - 0.35
-     - 86.3
-     - 64.3
-     - -0.017
-     - 9.61
-     - 0.529
-     - 44.9
-     - 0.182
-   * - ff_cold_passives_high
-     - 0.46
-     - 91.1
-     - 67.0
+     - 72.4
+     - 65.1
      - -0.031
-     - 14.65
-     - 0.557
+     - 0.93
+     - 0.406
+     - 45.5
+     - 0.174
+   * - ss_hot_passives_low
+     - 0.32
+     - 79.4
+     - 64.3
+     - -0.018
+     - 9.66
+     - 0.393
+     - 44.9
+     - 0.202
+   * - ff_cold_passives_high
+     - 0.43
+     - 81.6
+     - 67.0
+     - -0.030
+     - 7.86
+     - 0.422
      - 45.2
-     - 0.122
+     - 0.179
 
 The gated pair drew at most 0.055 uA (ff_hot_low).
 
@@ -430,15 +438,15 @@ The gated pair drew at most 0.055 uA (ff_hot_low).
      - 1.92
      - 47.13
 
-Every row holds at every crossing. The worst settling error is 0.91 mV, on
+Every row holds at every crossing. The worst settling error is 0.97 mV, on
 ``busr`` in the up case at ss_cold. These figures include the following
 column, which takes the bus at the sample instant, and the delayed rising
 edges of ``osel`` and ``pre``. The 10 MHz stretch row is missed at every
-crossing. The lowest inverting input of the live pair between wake and
-sample instant (``input_min_v``) is -0.46 V at ss_cold, -0.38 to -0.39 V at
-ff_cold, ff_cold_passives_high and ss_hot_passives_low, and -0.10 V at
-ff_hot_low. This is the first read after a long idle, which is listed in
-``signoff/pending``.
+crossing but ff_cold. The lowest inverting input of the live pair between
+wake and sample instant (``input_min_v``) is -0.46 V at ss_cold, -0.38 to
+-0.41 V at ff_cold, ff_cold_passives_high and ss_hot_passives_low, and
+-0.15 V at ff_hot_low. This is the first read after a long idle, which is
+listed in ``signoff/pending``.
 
 The column line spans 0.151 to 0.763 V, and with the 0.05 V of the
 reset-sample delay it stays inside 0.13 to 0.85 V. The CTIA gain is 46.8 to
