@@ -554,8 +554,8 @@ ss_cold and ff_hot, and the whole channel with 10 samples at tt:
    signoff sim signoff/ascolgate.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/signoff/mc-offset
    signoff sim benches/records.toml chain --corner tt --samples 10 -j 4 --out build/signoff/mc-chain
 
-The figures below are from ``make mc JOBS=4`` on the circuits of commit
-``03a9de6``. The offset runs simulate the pair from its extracted layout,
+The figures below are from ``make mc JOBS=5`` on the circuits of commit
+``ae3f039``. The offset runs simulate the pair from its extracted layout,
 because ``signoff/ascolgate.toml`` gives ``colbuf`` its layout, and every
 other block from its schematic. The chain runs take every block from its
 schematic.
@@ -568,19 +568,21 @@ schematic.
      - Least sample (mV)
      - Greatest sample (mV)
    * - tt
-     - 2.16
-     - -4.83
-     - 3.54
+     - 2.54
+     - -4.34
+     - 4.93
    * - ss_cold
-     - 2.21
-     - -4.84
-     - 3.79
+     - 2.58
+     - -4.40
+     - 5.08
    * - ff_hot
-     - 2.16
-     - -5.19
-     - 3.07
+     - 2.53
+     - -4.89
+     - 4.31
 
-The sigma stays within the specification's 4 mV at all three corners.
+The sigma stays within the specification's 4 mV at all three corners. It is
+higher than the 2.16 mV of the 40/1 input pair that came before, because the
+input devices are now 30 um2.
 
 The chain's ratio of two adjacent columns, held to the specification's 3 %
 in every sample (the record's own row ``chain_mismatch``), is missed in one
@@ -601,24 +603,25 @@ sample of ten:
      - 9
      - 10
    * - ``ratio_error_pct``
-     - 1.00
-     - 3.89
-     - 1.07
-     - 0.36
-     - 1.08
-     - 1.67
-     - 1.87
-     - 1.33
      - 0.90
+     - 4.25
+     - 0.95
+     - 0.40
+     - 1.21
+     - 1.65
+     - 1.99
      - 1.48
+     - 1.10
+     - 1.54
 
-The nominal sample gives 0.36 %. The dimmer column reads about 194 mV, so
+The nominal sample gives 0.37 %. The dimmer column reads about 194 mV, so
 each millivolt of a column's own offset moves the ratio by about 0.5 %, and a
-column offset of 2.2 mV sigma spreads the ratio by about 1.3 % on its own.
+column offset of 2.5 mV sigma spreads the ratio by about 1.5 % on its own.
 The specification holds the ratio at every corner, not over mismatch, and
-its offset row is met. The miss is listed in ``signoff/pending``. The gain
-error at typical stays between 2.56 and 4.69 % over the samples, within the
-specification's 10 %.
+its offset row is met. The miss is listed in ``signoff/pending``. With 40/1
+input pairs and 90 uA tails the same run gave 3.89 % in the same sample
+(commit ``7e6521a``). The gain error at typical stays between 2.39 and
+4.73 % over the samples, within the specification's 10 %.
 
 Offset over 200 samples
 -----------------------
