@@ -26,6 +26,8 @@ xbuffer inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd 0 colbuf
 
 * Each buffer's own reference floats on its capacitor while the pair is
 * awake, so very large inductors hold it at vcm for the operating point.
+* With 2 pF their tank sits near 1 Hz, three decades below the sweep's
+* 1 kHz start, so they need not be as large as the noise bench's 1e14 H.
 lrefr vcm xbuffer.refr 1e10
 lrefs vcm xbuffer.refs 1e10
 
@@ -35,6 +37,10 @@ rwires buss loads sky130_fd_pr__res_generic_m3 w=1 l=500
 .param side = {sqrt(cload/2e-15) - 0.15}
 xloadr loadr 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 xloads loads 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+
+* Start the operating point at the loop's levels, because at ff and -20 C
+* the solver does not find them from zero.
+.nodeset v(outr)=0.45 v(outs)=0.45 v(inr)=0.25 v(ins)=0.25
 
 * break the reset loop at the op-amp output
 lbreakr outr loopr 1e6

@@ -31,12 +31,14 @@ xmparkn park pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 p
 
 * reset buffer: tail and input pair
 xmtailr comr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* 6:1 from the pfet diode, 60 uA, for input gm against noise and for slew into the larger Cc
-xm1r dr inr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* 40 um2 for offset, body on its own well at the tail node to avoid body effect at 1.71 V
-xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* The inputs stay at 40 um, because at 80 um their gate charge shifts every held
-* level at wake by about 0.13 V.
+* 6:1 from the pfet diode, 60 uA, which the line power budget allows for two
+* awake pairs. A wider tail settles faster but breaks that budget.
+xm1r dr inr comr comr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* Short and wide for gm: at ss and 85 C the threshold is near 0.96 V, and at
+* 40/1 the loop settled with a 17 ns tail, 3.9 mV short on the extracted pair.
+* 30 um2 holds the offset, and the gate keeps 0.75 of the charge of 40/1 at
+* wake. Body on its own well at the tail node, against body effect at 1.71 V.
+xm2r xr refr comr comr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * reset buffer: local reference
 * The non-inverting input takes its gate charge at wake from its own
@@ -79,17 +81,23 @@ xmmilrn xr pre millr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2
 * floating side falls below ground. Low Vt and four units wide, because xr sits
 * near 0.8 V at ss. The nfet closes the path where xr sits low, at ff and
 * while the output rises, where the pfets alone let go of the Miller
-* capacitor and the top of the range lost up to 10 mV.
+* capacitor and the top of the range lost up to 10 mV. While the pair is off
+* the floating plate sits above the output by xr's level at gate-off, so the
+* nfet (gate at vss) stays off as long as the hold plates stay above about
+* -0.2 V, the floor that the power bench reports.
 xrzr millr zr vss sky130_fd_pr__res_high_po_0p35 l=0.6
-* about 1.6 kohm, and 1.8 kohm with the switch, above 1/gm of the output nfet,
-* which moves the zero into the left half-plane. l = 0.6 is the shortest that
-* draws clean, because Magic's P+ poly.1a flags the generator's 0.5.
-xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-* 2.48 pF in three units, which sets the integrated noise. 3.5 pF misses
-* settling at ss and 85 C. Units wider than 13.5 um come closer than capm.11's
-* 1.34 um to the next strip's at the 15 um pitch.
+* 1.41 to 1.75 kohm over the corners. The switch adds 0.35 kohm at ff and 85 C
+* to 1.4 kohm at ss and -20 C, so the nulling resistance stays above 1/gm of
+* the output nfet (about 0.75 kohm at ss), which moves the zero into the left
+* half-plane. l = 0.6 is the shortest that draws clean, because Magic's P+
+* poly.1a flags the generator's 0.5.
+xccr1 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccr2 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccr3 zr outr sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+* 2.15 pF in three units, which sets the integrated noise with the input gm.
+* 2.48 pF left 1.23 mV at ss and 85 C on the schematic, too close once
+* drawn. Units wider than 13.5 um come closer than capm.11's 1.34 um to the
+* next strip's at the 15 um pitch.
 
 * reset buffer: gating, every output gate to its rail
 xmsr comr pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
@@ -126,8 +134,8 @@ xmopr outr osel_b busr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=9.6 as=9.6 pd=
 
 * signal buffer: tail and input pair
 xmtails coms pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm1s ds ins coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm1s ds ins coms coms sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm2s xs refs coms coms sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * signal buffer: local reference
 xmrefs refs pre_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
@@ -152,9 +160,9 @@ xmmils3 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4
 xmmils4 xs millgate mills vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=4.2 as=4.2 pd=15.2 ps=15.2
 xmmilsn xs pre mills vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xrzs mills zs vss sky130_fd_pr__res_high_po_0p35 l=0.6
-xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
-xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=30
+xccs1 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccs2 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
+xccs3 zs outs sky130_fd_pr__cap_mim_m3_1 w=13.5 l=26
 
 * signal buffer: gating
 xmss coms pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2

@@ -303,11 +303,42 @@ rises. An nfet of w = 2 um on ``pre`` beside the pfets brings the INL back to
 0.04 % at ff_hot and ss_hot on the schematic. An nfet of 1 um left 1.3 % at
 ss_hot.
 
-Settling at ss_hot after the Miller switch change
--------------------------------------------------
+Settling at ss after the Miller switch change
+---------------------------------------------
 
-The nfet beside the Miller pfets lowers the switch's resistance at ss, where
-the first-stage output sits near 0.8 V, and moves the compensation zero.
-Settling at ss_hot went from 1.24 to 2.32 mV on the schematic (4 um: 2.38 mV,
-1 um: 2.11 mV). A longer nulling resistor (l = 1.0) made it worse, 2.38 mV at
-ss_hot and 3.05 mV at ss_cold. This is open and listed in ``signoff/pending``.
+With the nfet beside the Miller pfets, settling at ss_hot went from 1.24 to
+2.32 mV on the schematic (4 um: 2.38 mV, 1 um: 2.11 mV), and the extracted
+pair gave 3.87 mV at ss_hot and 3.13 mV at ss_cold. A longer nulling resistor
+(l = 1.0) made it worse, 2.38 mV at ss_hot and 3.05 mV at ss_cold on the
+schematic. The cause was not the switch itself. The rising line overshot by
+about 39 mV after the hand-over and then decayed with a single 17 ns time
+constant, while the two inputs still differed by about 20 mV: the loop was
+linear and slow. At ss and 85 C the input pfets have a threshold near 0.96 V,
+so the 60 uA tail gave them only about 0.28 mS against the 2.48 pF Miller
+capacitor. The nfet only moved the size of the overshoot.
+
+A 90 uA tail settled the extracted pair within 1.33 mV at every corner
+(commit ``03a9de6``), but it raised the active current at typical from 0.41
+to 0.55 mA on the schematic, and two awake pairs at that current break the
+line power budget of the plan. A 120 uA tail, shorter mirror loads and a
+control branch at half current were also tried on the schematic at ss_hot
+(0.55, 0.83 and 1.74 mV; the last lost the pull-up at ss_cold, 5.1 mV).
+
+The design now keeps the 60 uA tail and takes gm from the input pair's
+shape: 60/0.5 in place of 40/1, with the Miller capacitor at 2.15 pF (three
+13.5 x 26 um units). On the schematic at ss_hot, 40/0.5 gave 1.39 mV, 60/0.5
+1.23 mV, and 60/0.5 with the smaller capacitor 0.72 mV. With the extracted
+pair of commit ``339c5e4`` settling is 0.46 mV at tt, 1.31 mV at ss_hot,
+1.53 mV at ss_cold and 0.52 mV at ff_hot (signoff sim of the settling bench
+of ``signoff/colbuf.toml``). Noise, offset, linearity, stability and power
+at the corners of their rows are in the README's results.
+
+Input gates shorted to the dummies at l = 0.5
+---------------------------------------------
+
+When the input pair went to l = 0.5, LVS of the drawn pair merged each input
+with its tail node. The metal1 pads over the gate contacts kept their 0.96 um
+width, which at the shorter finger pitch of 0.79 um joined each device's gate
+pad to the pad of the dummy beside it, and the dummies sit on the common
+source. The pads now take the finger pitch less the metal1 spacing, and LVS
+and DRC pass.
