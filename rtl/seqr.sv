@@ -18,6 +18,7 @@ module seqr (
     // Shadow window
     logic [5:0] shadow_start;
     logic [6:0] shadow_width;
+    logic       shadow_clipped;
 
     // Scan state
     logic       armed;
@@ -25,6 +26,10 @@ module seqr (
     logic [5:0] first_column;
     logic [6:0] columns_left;
     logic       window_clipped;
+    logic       line_start_last;
+    logic       line_rise;
+
+    assign line_rise = line_start && !line_start_last;
 
     // Width 0 is taken as 1 and widths above 64 as 64, so a load never
     // leaves an empty or overlong window in the shadow registers.
@@ -49,20 +54,33 @@ module seqr (
     assign next_out  = pre_sel & ~out_sel;
     assign next_wake = (columns_left != 7'd0) ? (next_out << 1) : 64'd0;
 
-    // Load the shadow window
+    // Load the shadow window. The overrun is judged on the width as given,
+    // before the clamp, so a width of 100 from column 0 is reported clipped.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            shadow_start <= 6'd0;
-            shadow_width <= 7'd1;
+            shadow_start   <= 6'd0;
+            shadow_width   <= 7'd1;
+            shadow_clipped <= 1'b0;
         end else if (cfg_load) begin
-            shadow_start <= cfg_start;
-            shadow_width <= clamp_width(cfg_width);
+            shadow_start   <= cfg_start;
+            shadow_width   <= clamp_width(cfg_width);
+            shadow_clipped <= ({2'b0, cfg_start} + {1'b0, cfg_width}) > 8'd64;
         end
     end
 
-    // Step the scan. The edge that samples line_start arms the scan, the
-    // next edge raises pre_sel of the first column and the one after that
-    // its out_sel. A line_start while a scan is armed or running is ignored.
+    // Keep line_start for edge detection. It resets high, so a level already
+    // high when reset is released starts no scan until it falls and rises.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            line_start_last <= 1'b1;
+        else
+            line_start_last <= line_start;
+    end
+
+    // Step the scan. The edge that samples the rise of line_start arms the
+    // scan, the next edge raises pre_sel of the first column and the one
+    // after that its out_sel. A rise while a scan is armed or running is
+    // ignored, and a level held high starts nothing more.
     // line_done is high for the cycle after the last out_sel, and clipped
     // holds from the first pre_sel of a scan until the next scan starts.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -79,12 +97,12 @@ module seqr (
         end else begin
             line_done <= 1'b0;
 
-            if (line_start && !armed && !busy) begin
+            if (line_rise && !armed && !busy) begin
                 // Take the window that the shadow registers hold now
                 armed          <= 1'b1;
                 first_column   <= shadow_start;
                 columns_left   <= scan_width;
-                window_clipped <= ({1'b0, shadow_start} + shadow_width) > 7'd64;
+                window_clipped <= shadow_clipped;
             end else if (armed) begin
                 // Wake the first column
                 armed        <= 1'b0;

@@ -101,20 +101,25 @@ module seqr_tb;
 
     // Run one scan and compare every cycle with the expected selects.
     // Cycle n counts rising edges after the one that samples line_start.
+    // With hold set, line_start stays high for 20 cycles past the scan.
     task automatic run_line(input string name, input int start, input int width,
                             input int poke_cycle = -1, input int poke_start = 0,
-                            input int poke_width = 1);
+                            input int poke_width = 1, input bit hold = 1'b0);
         int loaded_width, scan_width, errors_before, cycles, next_column;
         logic expect_clipped;
         logic [63:0] expect_out, expect_pre;
 
         loaded_width = (width == 0) ? 1 : (width > 64) ? 64 : width;
         scan_width = (start + loaded_width > 64) ? 64 - start : loaded_width;
-        expect_clipped = (start + loaded_width > 64);
+        expect_clipped = (start + width > 64);
         errors_before = errors;
         next_column = start;
-        $display("%s: start %0d, width %0d, %0d columns, clipped %0d",
-                 name, start, width, scan_width, expect_clipped);
+        if (hold)
+            $display("%s: start %0d, width %0d, %0d columns, clipped %0d, line_start held",
+                     name, start, width, scan_width, expect_clipped);
+        else
+            $display("%s: start %0d, width %0d, %0d columns, clipped %0d",
+                     name, start, width, scan_width, expect_clipped);
 
         @(negedge clk);
         line_start = 1'b1;
@@ -122,10 +127,10 @@ module seqr_tb;
         last_pre = pre_sel;
         last_pre_rise = 64'd0;
 
-        cycles = scan_width + 4;
+        cycles = hold ? scan_width + 24 : scan_width + 4;
         for (int n = 0; n <= cycles; n++) begin
             @(negedge clk);
-            line_start = 1'b0;
+            line_start = hold;
             cfg_load = 1'b0;
             check_rules();
 
@@ -156,16 +161,19 @@ module seqr_tb;
                 cfg_load = 1'b1;
             end
         end
+        line_start = 1'b0;
         if (next_column != start + scan_width)
             fail($sformatf("%0d columns visited, expected %0d", next_column - start, scan_width));
 
         finish_case(name, errors_before, cycles + 1);
     endtask
 
-    // Check the outputs while and after reset
+    // Check the outputs while and after reset. line_start is held high
+    // across the release, which is a level and must start nothing.
     task automatic run_reset();
         int errors_before = errors;
-        $display("reset: outputs low and known");
+        $display("reset: outputs low and known, line_start high across the release");
+        line_start = 1'b1;
         #5 rst_n = 1'b0;
         #1;
         if (outputs_unknown())
@@ -179,8 +187,9 @@ module seqr_tb;
             if (outputs_unknown())
                 fail("unknown output after reset");
             if ({out_sel, pre_sel, line_done, clipped} != '0)
-                fail("output high after reset with no line");
+                fail("output high after reset with no rise of line_start");
         end
+        line_start = 1'b0;
         finish_case("reset", errors_before, 4);
     endtask
 
@@ -229,6 +238,19 @@ module seqr_tb;
         run_line("width 0 taken as 1", 10, 0);
         load_window(5, 100);
         run_line("width 100 taken as 64", 5, 100);
+
+        // Overrun judged on the width as loaded
+        load_window(0, 100);
+        run_line("window (0, 100)", 0, 100);
+        load_window(0, 65);
+        run_line("window (0, 65)", 0, 65);
+        load_window(63, 2);
+        run_line("window (63, 2)", 63, 2);
+
+        // A held line_start scans once, and the next rise scans again
+        load_window(12, 5);
+        run_line("line_start held", 12, 5, -1, 0, 1, 1'b1);
+        run_line("second rise after one low cycle", 12, 5);
 
         // A second line_start and a load during the scan
         load_window(20, 4);
