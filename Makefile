@@ -7,7 +7,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high
 JOBS ?= 8
 
-.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
+.PHONY: build test check signoff seqr-test seqr-reset flow script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
 	layout drc lvs pex layout-png
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
@@ -20,7 +20,7 @@ $(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv rtl/seqr.sv
 # Run the own tests, then sign off every configuration
 test: check signoff
 
-check: seqr-test script-test cosim-smoke
+check: seqr-test seqr-reset script-test cosim-smoke
 
 signoff: build layout
 	@echo "open items, signoff/pending:"
@@ -101,6 +101,18 @@ seqr-test:
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -s seqr_tb -o $(BUILD)/tests/seqr_tb.vvp rtl/seqr.sv tests/seqr_tb.sv
 	vvp -n $(BUILD)/tests/seqr_tb.vvp
+
+# Run the reset test, which must find no unknown output
+seqr-reset:
+	mkdir -p $(BUILD)/tests
+	$(IVERILOG) -s seqr_reset_tb -o $(BUILD)/tests/seqr_reset_tb.vvp rtl/seqr.sv tests/seqr_reset_tb.sv
+	vvp -n $(BUILD)/tests/seqr_reset_tb.vvp > $(BUILD)/tests/seqr_reset.log; \
+		status=$$?; cat $(BUILD)/tests/seqr_reset.log; \
+		[ $$status -eq 0 ] && tail -n 1 $(BUILD)/tests/seqr_reset.log | grep -q '^unknown_outputs = 0$$'
+
+# Run the sequencer through the stock OpenROAD flow on sky130hd
+flow:
+	tclsh scripts/flow.tcl
 
 # Run the measurement scripts on their known-answer inputs
 script-test:
