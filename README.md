@@ -93,6 +93,8 @@ that every failing item is listed in `signoff/pending`.
 | `make pex` | extracts the drawn pair and runs the settling bench on it at tt and ss_hot |
 | `make layout-png` | redraws `doc/colbuf_layout.png` with KLayout |
 | `make build` | compiles the sequencer for d_cosim |
+| `make seqr-test`, `make seqr-reset` | the sequencer test, and its reset test, which counts unknown outputs from time 0 through a scan |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz, slow and fast corners, in `build/flow/` (about 5 minutes on 2 cores) |
 
 `make test` is the test command that CI runs (`.ci/run`). Note that `signoff sim` judges a row at every corner that you ask for, so `make corners` prints the typical-only gain row as missed at the other corners, where the specification does not bind it.
 
@@ -104,8 +106,9 @@ that every failing item is listed in `signoff/pending`.
 | `layout/` | the Magic script that draws `colbuf` and the KLayout script for its picture |
 | `benches/` | plain ngspice decks, one a bench |
 | `rtl/` | the sequencer `seqr` and its d_cosim wrapper |
-| `scripts/` | the settling, glitch and INL measurements, run after their decks |
-| `tests/` | the sequencer test, the scripts' known-answer tests and their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `flow/` | the OpenROAD flow's configuration and constraints for `seqr` |
+| `scripts/` | the settling, glitch and INL measurements, run after their decks, and the script that runs the sequencer's flow and reads its reports |
+| `tests/` | the sequencer test and its reset test, the scripts' known-answer tests and their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`ascolgate.toml` of kind models, `colbuf.toml` of kind analog for the drawn pair), the locked limits and the pending list |
 | `doc/` | design review, design failures, buffer runs, records outside CI |
 
@@ -117,8 +120,8 @@ ss_cold with the extracted pair, because the nfet that keeps the Miller path
 closed at ff moved the compensation at ss. The planted `seldrv` fault cannot
 be counted as caught until that row is met. The first read after a long idle
 dips the live pair's inverting input below the plan's -0.2 V. The model, the
-logic bench and the sequencer's flow, the datasheet and the model's and the
-logic's planted faults are not built yet. Outside the rows, the overload run
+logic bench, the datasheet and the model's planted fault are not built yet,
+and the planted logic fault waits for the logic bench that catches it. Outside the rows, the overload run
 and the buffer pair's crossing and mismatch records were not rerun on the
 repaired pair, and the column source is not saturated down to the plan's
 0.06 V.
