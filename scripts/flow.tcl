@@ -72,7 +72,7 @@ if {$route_violations != $route_metric} {
     fail "router report has $route_violations violations, its metric $route_metric"
 }
 
-# Take antenna pins and nets after the final check
+# Count antenna violations as the larger of violating pins and nets
 read_report [file join $reports drt_antennas.log]
 set antenna_pins [metric $route_metrics detailedroute__antenna__violating__pins]
 set antenna_nets [metric $route_metrics detailedroute__antenna__violating__nets]
@@ -90,7 +90,7 @@ foreach corner {slow fast} {
     }
 }
 
-# Size of the block
+# Report the size of the block
 set final_metrics [read_report [file join $logs 6_report.json]]
 set cells [metric $final_metrics finish__design__instance__count__stdcell]
 set taps [metric $final_metrics finish__design__instance__count__class:tap_cell]
