@@ -7,15 +7,24 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high
 JOBS ?= 8
 
-.PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
+.PHONY: build model-build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
 	layout drc lvs pex layout-png
 
-build: $(BUILD)/rtl/seqr_cosim.vvp
+MODEL_SOURCES := model/model_params.sv model/channel_model.sv model/bank_model.sv
+
+build: $(BUILD)/rtl/seqr_cosim.vvp model-build
+
+model-build: $(BUILD)/model/model_tb.vvp
 
 # Compile the sequencer for d_cosim
 $(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv rtl/seqr.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s seqr_cosim -o $@ $^
+
+# Compile the channel model and its testbench
+$(BUILD)/model/model_tb.vvp: $(MODEL_SOURCES) model/model_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s model_tb -o $@ $^
 
 # Run the own tests, then sign off every configuration
 test: check signoff

@@ -1,0 +1,193 @@
+// Channel model testbench
+
+`timescale 1ns / 1ps
+
+module model_tb;
+    import model_params::*;
+
+    localparam real NS = 1.0e-9;
+    localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
+    localparam int  NOISE_READS = 100;
+
+    logic        clk = 1'b0;
+    logic        gain_high = 1'b1;
+    logic        ctia_rst = 1'b1;
+    logic        shr = 1'b1;
+    logic        shs = 1'b0;
+    logic        noise_on = 1'b0;
+    logic [63:0] pre_sel = '0;
+    logic [63:0] out_sel = '0;
+    real         iph [64];
+    real         bus_r;
+    real         bus_s;
+    real         sample_r;
+    real         sample_s;
+    real         pair_current;
+    int          early_selects;
+
+    real diff [64];
+    real awake_sum;
+    int  awake_edges;
+
+    bank_model bank (
+        .iph(iph),
+        .gain_high(gain_high),
+        .ctia_rst(ctia_rst),
+        .shr(shr),
+        .shs(shs),
+        .pre_sel(pre_sel),
+        .out_sel(out_sel),
+        .noise_on(noise_on),
+        .sample(clk),
+        .bus_r(bus_r),
+        .bus_s(bus_s),
+        .sample_r(sample_r),
+        .sample_s(sample_s),
+        .pair_current(pair_current),
+        .early_selects(early_selects)
+    );
+
+    // Sequencer clock, one cycle per half column clock
+    always #(HALF_CLOCK / 2.0) clk = ~clk;
+
+    function automatic logic [63:0] column_bit(input int column);
+        return (column >= 0 && column < 64) ? (64'd1 << column) : 64'd0;
+    endfunction
+
+    function automatic int ones(input logic [63:0] value);
+        int count = 0;
+        for (int i = 0; i < 64; i++)
+            count += value[i];
+        return count;
+    endfunction
+
+    // Sample one line: the CTIA reset with shr closed, the reset sample
+    // 3 us after release, the signal sample tint later
+    task automatic sample_line();
+        real signal_window;
+        signal_window = (tint > 16.0e-6) ? 8.0e-6 : tint / 2.0;
+        ctia_rst = 1'b1;
+        shr = 1'b1;
+        shs = 1'b0;
+        #2000.0 ctia_rst = 1'b0;
+        #3000.0 shr = 1'b0;
+        #((tint - signal_window) / NS) shs = 1'b1;
+        #(signal_window / NS) shs = 1'b0;
+    endtask
+
+    // Scan columns as the sequencer does and keep each sampled difference
+    task automatic scan(input int first, input int count);
+        @(posedge clk);
+        pre_sel <= column_bit(first);
+        for (int i = 0; i <= count; i++) begin
+            @(posedge clk);
+            out_sel <= (i < count) ? column_bit(first + i) : 64'd0;
+            pre_sel <= (i < count) ? (column_bit(first + i) | ((i + 1 < count) ? column_bit(first + i + 1) : 64'd0)) : 64'd0;
+            #1;
+            if (i > 0)
+                diff[first + i - 1] = sample_s - sample_r;
+            if (i < count) begin
+                awake_sum += ones(pre_sel);
+                awake_edges++;
+            end
+        end
+    endtask
+
+    initial begin
+        string path;
+        string gain;
+        real   photocurrent;
+        int    seed;
+        real   mean;
+        real   spread;
+        real   window_sigma;
+        real   settled;
+        real   reads [$];
+        real   current;
+
+        // Read the command line
+        if (!$value$plusargs("params=%s", path)) begin
+            $display("model: ERROR no +params=FILE");
+            $fatal(1, "model: no parameter file");
+        end
+        if (!$value$plusargs("iph=%f", photocurrent)) begin
+            $display("model: ERROR no +iph=AMPS");
+            $fatal(1, "model: no photocurrent");
+        end
+        if (!$value$plusargs("gain=%s", gain))
+            gain = "high";
+        if (gain != "high" && gain != "low") begin
+            $display("model: ERROR +gain=%s is neither high nor low", gain);
+            $fatal(1, "model: unknown gain");
+        end
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+
+        load(path);
+        gain_high = (gain == "high");
+        foreach (iph[k])
+            iph[k] = photocurrent;
+        bank.seed_columns(seed);
+        $display("model: %g A at %s gain, seed %0d", photocurrent, gain, seed);
+
+        // Read a whole window for the fixed-pattern noise
+        sample_line();
+        awake_sum = 0.0;
+        awake_edges = 0;
+        scan(0, 64);
+        mean = 0.0;
+        foreach (diff[k])
+            mean += diff[k] / 64.0;
+        spread = 0.0;
+        foreach (diff[k])
+            spread += (diff[k] - mean) ** 2 / 63.0;
+        window_sigma = $sqrt(spread);
+        $display("model: window of 64 columns, mean difference %.3f mV, sigma %.3f mV, %.2f pairs awake per half-clock",
+                 mean * 1.0e3, window_sigma * 1.0e3, awake_sum / awake_edges);
+
+        // Read column 0 alone with its offset set to zero
+        bank.offset[0] = 0.0;
+        scan(0, 1);
+        settled = diff[0];
+        $display("model: column 0 without offset reads %.3f mV (bus_r %.4f V, bus_s %.4f V)",
+                 settled * 1.0e3, sample_r, sample_s);
+
+        // Repeat the read with the sampled noise on
+        noise_on = 1'b1;
+        repeat (NOISE_READS) begin
+            sample_line();
+            scan(0, 1);
+            reads.push_back(diff[0] - settled);
+        end
+        noise_on = 1'b0;
+        spread = 0.0;
+        foreach (reads[i])
+            spread += reads[i] ** 2 / reads.size();
+        $display("model: %0d reads with sampled noise, %.1f uV rms against %.1f uV of the parameter",
+                 reads.size(), $sqrt(spread) * 1.0e6, noise * 1.0e6);
+
+        if (early_selects != 0) begin
+            $display("model: ERROR %0d columns selected before their pair was awake", early_selects);
+            $fatal(1, "model: scan broke the wake rule");
+        end
+
+        // Line power terms
+        current = line_current();
+        $display("model: line of %0d columns, %.1f us at %.1f MHz", LINE_COLUMNS, line_time() * 1.0e6, COLUMN_CLOCK / 1.0e6);
+        $display("model:   bias and vcm, %0d banks   %.4f mA", LINE_BANKS, bias_current() * 1.0e3);
+        $display("model:   column sources            %.4f mA", source_current() * 1.0e3);
+        $display("model:   clamp tails               %.4f mA", clamp_current() * 1.0e3);
+        $display("model:   active pairs, two         %.4f mA", active_current() * 1.0e3);
+        $display("model:   gated pairs               %.4f mA", gated_current() * 1.0e3);
+        $display("model:   line                      %.4f mA at %.3f V", current * 1.0e3, vdd);
+        $display("model: CTIAs of a %0d-pixel row, apart: %.3f mW", LINE_COLUMNS, LINE_COLUMNS * i_ctia * vdd * 1.0e3);
+
+        // Figures
+        $display("settled_diff_mv = %.4f", settled * 1.0e3);
+        $display("line_power_mw = %.4f", current * vdd * 1.0e3);
+        $display("read_energy_pj = %.2f", current * vdd * line_time() / LINE_COLUMNS * 1.0e12);
+        $display("window_fpn_mv = %.4f", window_sigma * 1.0e3);
+        $finish(0);
+    end
+
+endmodule
