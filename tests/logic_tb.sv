@@ -1,0 +1,294 @@
+// Sequencer and bank testbench
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+    import model_params::*;
+
+    localparam real NS = 1.0e-9;
+    localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
+    localparam real RESET_DELAY = 3000.0;
+    localparam real TOLERANCE = 1.0e-3;
+    localparam int  REACH = 3;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [5:0]  cfg_start = 6'd0;
+    logic [6:0]  cfg_width = 7'd1;
+    logic        cfg_load = 1'b0;
+    logic        line_start = 1'b0;
+    logic [63:0] out_sel;
+    logic [63:0] pre_sel;
+    logic        line_done;
+    logic        clipped;
+
+    logic        ctia_rst = 1'b1;
+    logic        shr = 1'b1;
+    logic        shs = 1'b0;
+    real         iph [64];
+    real         bus_r;
+    real         bus_s;
+    real         sample_r;
+    real         sample_s;
+    real         pair_current;
+    int          early_selects;
+
+    seqr sequencer (
+        .clk(clk),
+        .rst_n(rst_n),
+        .cfg_start(cfg_start),
+        .cfg_width(cfg_width),
+        .cfg_load(cfg_load),
+        .line_start(line_start),
+        .out_sel(out_sel),
+        .pre_sel(pre_sel),
+        .line_done(line_done),
+        .clipped(clipped)
+    );
+
+    bank_model bank (
+        .iph(iph),
+        .gain_high(1'b1),
+        .ctia_rst(ctia_rst),
+        .shr(shr),
+        .shs(shs),
+        .pre_sel(pre_sel),
+        .out_sel(out_sel),
+        .noise_on(1'b0),
+        .sample(clk),
+        .bus_r(bus_r),
+        .bus_s(bus_s),
+        .sample_r(sample_r),
+        .sample_s(sample_s),
+        .pair_current(pair_current),
+        .early_selects(early_selects)
+    );
+
+    // Sequencer clock, one cycle per half column clock
+    always #(HALF_CLOCK / 2.0) clk = ~clk;
+
+    int  checks = 0;
+    int  failures = 0;
+    real worst_error = 0.0;
+    real expect_r [64];
+    real expect_diff [64];
+
+    function automatic logic [63:0] column_bit(input int column);
+        return (column >= 0 && column < 64) ? (64'd1 << column) : 64'd0;
+    endfunction
+
+    function automatic int ones(input logic [63:0] value);
+        int count = 0;
+        for (int i = 0; i < 64; i++)
+            count += value[i];
+        return count;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    task automatic check(input bit ok, input string message);
+        checks++;
+        if (!ok) begin
+            failures++;
+            if (failures <= 30)
+                $display("  FAIL at %0.1f ns: %s", $realtime, message);
+        end
+    endtask
+
+    // Give every column its own level. Stepping 23 levels a column keeps
+    // columns up to three places apart at least 5 levels (32 mV) apart, far
+    // beyond the offsets.
+    task automatic set_photocurrents();
+        real level;
+        for (int k = 0; k < 64; k++) begin
+            level = 0.02 + 0.0065 * ((23 * k) % 64);
+            iph[k] = level / (sf_gain * ctia_gain_high * tint);
+        end
+    endtask
+
+    // Levels that each column must put on the bus
+    task automatic expect_levels();
+        real per_charge;
+        per_charge = sf_gain * ctia_gain_high;
+        for (int k = 0; k < 64; k++) begin
+            expect_diff[k] = per_charge * iph[k] * tint + pedestal_s - pedestal_r + bank.offset[k];
+            expect_r[k] = sf_reset + per_charge * iph[k] * RESET_DELAY * NS + pedestal_r - bank.offset[k] / 2.0;
+        end
+    endtask
+
+    // Sample one line: the CTIA reset with shr closed, the reset sample
+    // 3 us after release, the signal sample tint later
+    task automatic sample_line();
+        ctia_rst = 1'b1;
+        shr = 1'b1;
+        shs = 1'b0;
+        #2000.0 ctia_rst = 1'b0;
+        #RESET_DELAY shr = 1'b0;
+        #(tint / NS - 8000.0) shs = 1'b1;
+        #8000.0 shs = 1'b0;
+    endtask
+
+    task automatic load_window(input int start, input int width);
+        @(negedge clk);
+        cfg_start = start[5:0];
+        cfg_width = width[6:0];
+        cfg_load = 1'b1;
+        @(negedge clk);
+        cfg_load = 1'b0;
+    endtask
+
+    // Compare the sampled bus with one column's levels
+    task automatic check_bus(input string what, input int column);
+        real diff;
+        real error;
+        diff = sample_s - sample_r;
+        error = magnitude(diff - expect_diff[column]);
+        if (magnitude(sample_r - expect_r[column]) > error)
+            error = magnitude(sample_r - expect_r[column]);
+        if (error > worst_error && error <= TOLERANCE)
+            worst_error = error;
+        check(magnitude(diff - expect_diff[column]) <= TOLERANCE
+              && magnitude(sample_r - expect_r[column]) <= TOLERANCE,
+              $sformatf("%s: bus reads %.2f mV (busr %.4f V), column %0d gives %.2f mV (busr %.4f V)",
+                        what, diff * 1.0e3, sample_r, column, expect_diff[column] * 1.0e3, expect_r[column]));
+    endtask
+
+    // Read one line of a window and follow every column onto the bus.
+    // A negative clipped is not checked, and a poke_start of 0 or more
+    // loads that window and raises line_start in the middle of the scan.
+    task automatic read_line(input string name, input int start, input int width, input bit load,
+                             input int expect_clipped, input int poke_start = -1, input int poke_width = 1);
+        int  loaded_width;
+        int  columns;
+        int  failures_before;
+        int  checks_before;
+        int  early_before;
+        int  edges;
+        int  most_awake;
+        int  done_pulses;
+        int  poke_edge;
+        real separation;
+        real closest;
+
+        loaded_width = (width == 0) ? 1 : (width > 64) ? 64 : width;
+        columns = (start + loaded_width > 64) ? 64 - start : loaded_width;
+        failures_before = failures;
+        checks_before = checks;
+        early_before = early_selects;
+        $display("%s: start %0d, width %0d, %0d columns", name, start, width, columns);
+
+        if (load)
+            load_window(start, width);
+        sample_line();
+
+        // Check that neighbours in the scan stand apart
+        closest = 1.0;
+        for (int j = 0; j < columns; j++)
+            for (int d = 1; d <= REACH && j + d < columns; d++) begin
+                separation = magnitude(expect_diff[start + j] - expect_diff[start + j + d]);
+                if (separation < closest)
+                    closest = separation;
+            end
+        check(closest > 4.0 * TOLERANCE,
+              $sformatf("stimulus: two columns within %0d places are only %.2f mV apart", REACH, closest * 1.0e3));
+
+        // Start the line
+        @(negedge clk);
+        line_start = 1'b1;
+        @(negedge clk);
+        line_start = 1'b0;
+
+        // Find the first wake
+        edges = 0;
+        while (pre_sel == 64'd0 && edges < 4) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        check(pre_sel === column_bit(start), $sformatf("first pre_sel %h, expected column %0d", pre_sel, start));
+
+        // Follow the scan. After edge n the bus has been sampled at the end
+        // of column start + n - 2.
+        most_awake = ones(pre_sel);
+        done_pulses = 0;
+        poke_edge = (poke_start >= 0) ? columns / 2 : -10;
+        for (int n = 1; n <= columns + 2; n++) begin
+            @(posedge clk);
+            #1;
+            if (ones(pre_sel) > most_awake)
+                most_awake = ones(pre_sel);
+            done_pulses += line_done;
+
+            if (n >= 2 && n <= columns + 1)
+                check_bus($sformatf("half-clock %0d", n - 2), start + n - 2);
+            if (n == columns + 2)
+                check_bus("half-clock after the window", start + columns - 1);
+
+            if (n == poke_edge) begin
+                cfg_start = poke_start[5:0];
+                cfg_width = poke_width[6:0];
+                cfg_load = 1'b1;
+                line_start = 1'b1;
+            end else if (n == poke_edge + 1) begin
+                cfg_load = 1'b0;
+                line_start = 1'b0;
+            end
+        end
+
+        // Check the end of the line
+        check(pre_sel === 64'd0 && out_sel === 64'd0, "selects still high after the window");
+        check(done_pulses == 1, $sformatf("line_done high for %0d cycles", done_pulses));
+        check(most_awake <= 2, $sformatf("%0d pairs awake at once", most_awake));
+        check(early_selects == early_before,
+              $sformatf("%0d columns drove the bus before their pair was awake", early_selects - early_before));
+        if (expect_clipped >= 0)
+            check(clipped === expect_clipped[0], $sformatf("clipped %b, expected %0d", clipped, expect_clipped));
+
+        if (failures == failures_before)
+            $display("%s: pass (%0d checks)", name, checks - checks_before);
+        else
+            $display("%s: FAIL (%0d of %0d checks)", name, failures - failures_before, checks - checks_before);
+        repeat (4) @(negedge clk);
+    endtask
+
+    initial begin
+        string path;
+
+        if (!$value$plusargs("params=%s", path)) begin
+            $display("logic_tb: ERROR no +params=FILE");
+            $fatal(1, "logic_tb: no parameter file");
+        end
+        load(path);
+        bank.seed_columns(1);
+        set_photocurrents();
+        expect_levels();
+
+        // Release the reset
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+
+        // Windows at both ends of the bank
+        read_line("window (0, 64)", 0, 64, 1'b1, 0);
+        read_line("window (0, 1)", 0, 1, 1'b1, 0);
+        read_line("window (63, 1)", 63, 1, 1'b1, 0);
+        read_line("window (30, 3)", 30, 3, 1'b1, 0);
+        read_line("width 0 taken as 1", 10, 0, 1'b1, 0);
+
+        // Clipped windows
+        read_line("window (60, 8) clipped", 60, 8, 1'b1, 1);
+        read_line("window (5, 100) clipped", 5, 100, 1'b1, 1);
+
+        // A load and a line_start in the middle of a scan
+        read_line("window (12, 6) with a load in the scan", 12, 6, 1'b1, 0, 40, 5);
+        read_line("window (40, 5) loaded in the scan", 40, 5, 1'b0, 0);
+
+        $display("logic_tb: largest error of a column that passed %.4f mV, tolerance %.1f mV",
+                 worst_error * 1.0e3, TOLERANCE * 1.0e3);
+        $display("logic_tb: %0d of %0d checks failed", failures, checks);
+        $finish(0);
+    end
+
+endmodule
