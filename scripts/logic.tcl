@@ -1,0 +1,84 @@
+# Logic bench: the sequencer around the bank model, then its reset test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work $env(SIGNOFF_DIR)
+} else {
+    set work [file join $root build logic]
+}
+file mkdir $work
+
+# Plausible block values, written by hand and not taken from a block run
+set params [file join $root tests cases logic_params.txt]
+
+set model {model/model_params.sv model/channel_model.sv model/bank_model.sv}
+
+proc stop {message} {
+    puts "logic: ERROR $message"
+    exit 1
+}
+
+# Run a tool and return what it printed; any exit status but 0 stops the bench
+proc run {what args} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            puts $output
+            stop "$what exited with status [lindex $code 2]"
+        }
+        puts $output
+        stop "$what did not run: [lindex $code 0] [dict get $options -errorinfo]"
+    }
+    return $output
+}
+
+proc require_files {files} {
+    foreach file $files {
+        if {![file readable $file]} {
+            stop "cannot read $file"
+        }
+    }
+}
+
+# Print a testbench's lines, keeping back any that look like a figure
+proc relay {output} {
+    foreach line [split $output \n] {
+        if {![regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
+            puts $line
+        }
+    }
+}
+
+# Take one count from a line that must appear exactly once
+proc count_from {output pattern what} {
+    set matches [regexp -all -line -inline $pattern $output]
+    if {[llength $matches] != 2} {
+        stop "expected one line of $what, found [expr {[llength $matches] / 2}]"
+    }
+    return [lindex $matches 1]
+}
+
+# Build and run the sequencer with the bank model
+set sources [list rtl/seqr.sv {*}$model tests/logic_tb.sv]
+require_files [list {*}$sources $params]
+puts "logic: compiling [join $sources { }]"
+set image [file join $work logic_tb.vvp]
+puts -nonewline [run iverilog iverilog -g2012 -Wall -s logic_tb -o $image {*}$sources]
+puts "logic: running logic_tb with $params"
+set output [run logic_tb vvp -n $image +params=$params]
+relay $output
+set failures [count_from $output {^logic_tb: (\d+) of \d+ checks failed$} "logic_tb checks"]
+puts "failures = $failures"
+
+# Build and run the reset test of the sequencer alone
+set sources {rtl/seqr.sv tests/seqr_reset_tb.sv}
+require_files $sources
+puts "logic: compiling [join $sources { }]"
+set image [file join $work seqr_reset_tb.vvp]
+puts -nonewline [run iverilog iverilog -g2012 -Wall -o $image {*}$sources]
+puts "logic: running seqr_reset_tb"
+set output [run seqr_reset_tb vvp -n $image]
+relay $output
+set unknown [count_from $output {^\s*unknown_outputs\s*=\s*(\d+)\s*$} "unknown_outputs"]
+puts "unknown_outputs = $unknown"
