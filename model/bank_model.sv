@@ -29,7 +29,7 @@ module bank_model (
     real target_s [64];
     real ready_time [64];
 
-    // Columns
+    // Place the columns
     for (genvar k = 0; k < 64; k++) begin : column
         channel_model channel (
             .iph(iph[k]),
@@ -56,7 +56,7 @@ module bank_model (
         end
     endtask
 
-    // Bus state: levels when last restarted, then driven toward the goal from drive_time
+    // Bus at its last restart, and the goal of the pairs that drive it
     real  start_r = 0.0;
     real  start_s = 0.0;
     real  goal_r = 0.0;
@@ -137,7 +137,7 @@ module bank_model (
     endtask
 
     // Wait one delta so that every channel has seen the same edge first
-    always @(pre_sel or out_sel or shr or shs or gain_high) begin
+    always @(pre_sel or out_sel or shr or shs) begin
         #0;
         refresh();
     end
@@ -152,7 +152,7 @@ module bank_model (
         end
     end
 
-    // Next stage samples the bus at its clock edge
+    // Sample the bus at the next stage's clock edge
     always @(posedge sample) begin
         sample_r = level(start_r, goal_r, $realtime);
         sample_s = level(start_s, goal_s, $realtime);

@@ -28,7 +28,7 @@ module channel_model (
     real held_s;
     int  noise_state;
 
-    // CTIA output, which cannot pass the supply
+    // CTIA output, held below the supply
     function automatic real ctia_level(input real now);
         real gain;
         real level;
@@ -73,7 +73,7 @@ module channel_model (
     always @(negedge shs)
         held_s = column_level($realtime) + sampled_noise();
 
-    // Bus levels once the pair has settled
+    // Add the pedestals and the offset
     always @(held_r or held_s or offset) begin
         target_r = held_r + pedestal_r - offset / 2.0;
         target_s = held_s + pedestal_s + offset / 2.0;

@@ -27,7 +27,7 @@ package model_params;
     real i_ctia;
     real t_clamp;
 
-    // Line that the power figures describe
+    // Line of the power figures
     localparam int  BANK_COLUMNS = 64;
     localparam int  LINE_BANKS   = 10;
     localparam int  LINE_COLUMNS = LINE_BANKS * BANK_COLUMNS;

@@ -270,18 +270,18 @@ module logic_tb;
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
 
-        // Windows at both ends of the bank
+        // Read windows at both ends of the bank
         read_line("window (0, 64)", 0, 64, 1'b1, 0);
         read_line("window (0, 1)", 0, 1, 1'b1, 0);
         read_line("window (63, 1)", 63, 1, 1'b1, 0);
         read_line("window (30, 3)", 30, 3, 1'b1, 0);
         read_line("width 0 taken as 1", 10, 0, 1'b1, 0);
 
-        // Clipped windows
+        // Read clipped windows
         read_line("window (60, 8) clipped", 60, 8, 1'b1, 1);
         read_line("window (5, 100) clipped", 5, 100, 1'b1, 1);
 
-        // A load and a line_start in the middle of a scan
+        // Load a window and raise line_start in a scan
         read_line("window (12, 6) with a load in the scan", 12, 6, 1'b1, 0, 40, 5);
         read_line("window (40, 5) loaded in the scan", 40, 5, 1'b0, 0);
 
