@@ -125,7 +125,10 @@ package model_params;
         $display("model: %0d parameters read from %s", found.size(), path);
     endtask
 
-    // Line current terms (A)
+    // Line current terms (A). The line lasts one column-clock period per
+    // column (128 us), as in the line power budget, with two pairs awake
+    // throughout. One bus at one column per half-clock would scan it in half
+    // that time.
     function automatic real line_time();
         return LINE_COLUMNS / COLUMN_CLOCK;
     endfunction
