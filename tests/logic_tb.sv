@@ -285,7 +285,7 @@ module logic_tb;
         read_line("window (12, 6) with a load in the scan", 12, 6, 1'b1, 0, 40, 5);
         read_line("window (40, 5) loaded in the scan", 40, 5, 1'b0, 0);
 
-        $display("logic_tb: largest error of a column that passed %.4f mV, tolerance %.1f mV",
+        $display("logic_tb: largest deviation of a column that passed %.4f mV, tolerance %.1f mV",
                  worst_error * 1.0e3, TOLERANCE * 1.0e3);
         $display("logic_tb: %0d of %0d checks failed", failures, checks);
         $finish(0);
