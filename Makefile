@@ -8,7 +8,7 @@ CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_hig
 JOBS ?= 8
 
 .PHONY: build test check signoff seqr-test script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
-	layout drc lvs pex layout-png
+	layout drc lvs pex layout-png model
 
 build: $(BUILD)/rtl/seqr_cosim.vvp
 
@@ -43,6 +43,11 @@ corners: build
 mc: build layout
 	signoff sim signoff/ascolgate.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mc-offset
 	signoff sim benches/records.toml chain --corner tt --samples 10 -j $(JOBS) --out $(BUILD)/signoff/mc-chain
+
+# Run the model bench at typical: the block parameters, the transistor
+# reference and the model against it
+model: build layout
+	signoff sim signoff/ascolgate.toml model --corner tt --samples 0 --out $(BUILD)/signoff/model
 
 # Record the buffer range and wake runs and the pixel levels
 range:
