@@ -113,6 +113,8 @@ set params [dict merge $params [figures $text \
 dict set params sf_gain [expr {[dict get $params follower_gain] * [dict get $params hold_gain]}]
 
 # Offset sigma over the fixed seeds
+# Each seed is one mismatch draw of the whole circuit, and the sigma is the
+# sample sigma about the mean, as the offset row takes it over its samples.
 set offsets {}
 foreach seed $seeds {
     set text [run_deck [write_deck offset offset_$seed $seed]]
