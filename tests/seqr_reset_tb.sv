@@ -94,9 +94,10 @@ module seqr_reset_tb;
         end_phase("scan");
         $display("scan: %0d columns took the bus", columns_seen);
 
-        // Stop if the scan never ran, so no figure is printed for it
-        if (columns_seen != 4)
-            $fatal(1, "scan of 4 columns expected, %0d seen", columns_seen);
+        // Stop if the scan never ran, so no figure is printed for it. The
+        // order and count of the columns are the logic bench's to judge.
+        if (columns_seen == 0)
+            $fatal(1, "no column took the bus after release");
 
         $display("%0d samples of 130 output bits", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
