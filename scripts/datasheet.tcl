@@ -1,0 +1,277 @@
+# Datasheet from a sign-off run
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+proc fail {message} {
+    puts stderr "datasheet: ERROR $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Name the run that made the figures
+if {[llength $argv] != 1 || [string trim [lindex $argv 0]] eq ""} {
+    fail "usage: tclsh scripts/datasheet.tcl \"RUN NAME\""
+}
+set run [lindex $argv 0]
+
+# Read the rows of a configuration and the files it includes
+proc spec_rows {path config} {
+    set rows {}
+    set row {}
+    set text [read_text $path]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend rows {*}[spec_rows $included $config]
+            continue
+        }
+        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> table]} {
+            if {[dict size $row] > 0} {
+                lappend rows $row
+            }
+            set row {}
+            if {$table eq "spec"} {
+                set row [dict create config $config stretch false]
+            }
+            continue
+        }
+        if {[dict size $row] == 0} {
+            continue
+        }
+        if {[regexp {^([a-z_]+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set row $key $value
+        } elseif {[regexp {^([a-z_]+)\s*=\s*([^\s#]+)} $line -> key value]} {
+            dict set row $key $value
+        }
+    }
+    if {[dict size $row] > 0} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Read one values.csv: row name -> list of {where value unit netlist}
+proc read_values {path} {
+    set values [dict create]
+    set lines [split [string trim [read_text $path]] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path: unexpected header '[lindex $lines 0]'"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]+),([^,]*),([^,]*)$} $line -> name where value unit netlist]} {
+            fail "$path: unparsed line '$line'"
+        }
+        if {![string is double -strict $value]} {
+            fail "$path: value '$value' of $name is not a number"
+        }
+        dict lappend values $name [list [string trim $where {"}] $value $unit $netlist]
+    }
+    return $values
+}
+
+# Pending items: key -> reason
+proc read_pending {path} {
+    set pending [dict create]
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+            dict set pending $key $reason
+        }
+    }
+    return $pending
+}
+
+proc figure {value} {
+    set size [expr {abs($value)}]
+    if {$size == 0} {
+        return 0
+    } elseif {$size >= 100} {
+        return [format %.1f $value]
+    } elseif {$size >= 10} {
+        return [format %.2f $value]
+    } elseif {$size >= 0.01} {
+        return [format %.3f $value]
+    }
+    return [format %.2g $value]
+}
+
+# Decks that place the buffer pair, so that it comes from its extraction
+proc places_pair {bench} {
+    set deck benches/$bench.sp
+    if {![file exists $deck]} {
+        return 0
+    }
+    return [regexp -line {^(x\S+|\+) .* (colbuf|column)$} [read_text $deck]]
+}
+
+proc source_of {row} {
+    set bench [lindex [split [dict get $row figure] .] 0]
+    switch -- $bench {
+        model { return "model, parameters from block runs" }
+        logic { return "logic simulation (Icarus)" }
+        flow { return "OpenROAD flow" }
+    }
+    if {[dict get $row config] eq "colbuf"} {
+        return "extracted pair"
+    }
+    if {[places_pair $bench]} {
+        return "extracted pair, other blocks schematic"
+    }
+    return "schematic"
+}
+
+# Gather the rows with their worst figures
+set pending [read_pending signoff/pending]
+set rows [concat [spec_rows signoff/ascolgate.toml ascolgate] [spec_rows signoff/colbuf.toml colbuf]]
+set values [dict create]
+foreach config {ascolgate colbuf} {
+    dict set values $config [read_values build/signoff/$config/spec/values.csv]
+}
+
+set binding {}
+set stretch {}
+foreach row $rows {
+    set config [dict get $row config]
+    set name [dict get $row name]
+    foreach key {figure unit about} {
+        if {![dict exists $row $key]} {
+            if {$key eq "unit"} {
+                dict set row unit ""
+            } else {
+                fail "row $config:$name has no $key"
+            }
+        }
+    }
+    if {[dict exists $row max]} {
+        set limit "at most [dict get $row max]"
+        set bound [dict get $row max]
+        set sense max
+    } elseif {[dict exists $row min]} {
+        set limit "at least [dict get $row min]"
+        set bound [dict get $row min]
+        set sense min
+    } else {
+        fail "row $config:$name has no limit"
+    }
+    if {[dict get $row unit] ne ""} {
+        append limit " [dict get $row unit]"
+    }
+
+    set key $config:spec:$name
+    set found [expr {[dict exists $values $config $name]}]
+    if {$found} {
+        set worst ""
+        foreach item [dict get $values $config $name] {
+            lassign $item where value
+            if {$worst eq "" || ($sense eq "max" && $value > $worst) || ($sense eq "min" && $value < $worst)} {
+                set worst $value
+                set at $where
+            }
+        }
+        set met [expr {$sense eq "max" ? $worst <= $bound : $worst >= $bound}]
+        set shown "[figure $worst] [dict get $row unit]"
+    } else {
+        set met 0
+        set shown "not measured"
+        set at ""
+    }
+
+    if {$met} {
+        set status met
+    } elseif {[dict get $row stretch]} {
+        set status "missed, stretch row"
+    } elseif {[dict exists $pending $key]} {
+        set status "open: [dict get $pending $key]"
+    } else {
+        fail "row $key is neither met nor pending"
+    }
+    set entry [list [dict get $row about] $limit [string trim $shown] $at [source_of $row] $status]
+    if {[dict get $row stretch]} {
+        lappend stretch $entry
+    } else {
+        lappend binding $entry
+    }
+}
+puts "datasheet: [llength $binding] binding rows, [llength $stretch] stretch rows"
+
+# Line power terms from the model's typical run
+set model_log build/signoff/ascolgate/spec/model/tt/model_h2.log
+set terms {}
+set ctia_row ""
+foreach line [split [read_text $model_log] "\n"] {
+    if {[regexp {^model:\s+(bias and vcm, 10 banks|column sources|clamp tails|active pairs, two|gated pairs|line)\s+([0-9.]+) mA} $line -> term current]} {
+        lappend terms $term $current
+    } elseif {[regexp {^model: CTIAs of a 640-pixel row, apart: ([0-9.]+) mW} $line -> power]} {
+        set ctia_row $power
+    }
+}
+if {[llength $terms] != 12 || $ctia_row eq ""} {
+    fail "$model_log: line power terms not found"
+}
+set model_figures [dict create]
+foreach item [dict get $values ascolgate line_power] {
+    dict set model_figures line_power_mw [lindex $item 1]
+}
+set energy ""
+foreach line [split [read_text $model_log] "\n"] {
+    regexp {^read_energy_pj = ([0-9.eE+-]+)} $line -> energy
+}
+if {$energy eq ""} {
+    fail "$model_log: no read_energy_pj"
+}
+
+# Write the document
+proc table {headings rows} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    set first 1
+    foreach row [concat [list $headings] $rows] {
+        set lead "   * - "
+        foreach cell $row {
+            if {$cell eq ""} {
+                set cell "\\-"
+            }
+            append text "$lead$cell\n"
+            set lead "     - "
+        }
+    }
+    return $text
+}
+
+set out [read_text doc/datasheet.in.rst]
+set headings {Row Limit {Worst figure} At Source Status}
+set power_rows {}
+foreach {term current} $terms {
+    lappend power_rows [list $term $current]
+}
+set not_met {}
+foreach key [lsort [dict keys $pending]] {
+    lappend not_met [list "``$key``" [dict get $pending $key]]
+}
+set fields [dict create \
+    @RUN@ $run \
+    @BINDING@ [table $headings $binding] \
+    @STRETCH@ [table $headings $stretch] \
+    @POWER@ [table {Term {Current (mA)}} $power_rows] \
+    @LINE_MW@ [figure [dict get $model_figures line_power_mw]] \
+    @ENERGY_PJ@ [figure $energy] \
+    @CTIA_MW@ $ctia_row \
+    @NOT_MET@ [table {Item Reason} $not_met]]
+foreach {field value} $fields {
+    if {[string first $field $out] < 0} {
+        fail "doc/datasheet.in.rst has no $field"
+    }
+    set out [string map [list $field $value] $out]
+}
+set channel [open doc/datasheet.rst w]
+puts -nonewline $channel $out
+close $channel
+puts "datasheet: wrote doc/datasheet.rst"

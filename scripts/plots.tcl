@@ -1,0 +1,132 @@
+# Datasheet plots from a sign-off run
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set spec build/signoff/ascolgate/spec
+
+proc fail {message} {
+    puts stderr "plots: ERROR $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc gnuplot {script} {
+    if {[auto_execok gnuplot] eq ""} {
+        fail "gnuplot is not installed"
+    }
+    if {[catch {exec gnuplot << $script} message]} {
+        fail "gnuplot: $message"
+    }
+}
+
+# Corner of a row's worst figure, from values.csv
+proc worst_corner {row sense} {
+    global spec
+    set worst ""
+    foreach line [lrange [split [string trim [read_text $spec/values.csv]] "\n"] 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] ne $row} {
+            continue
+        }
+        set value [lindex $fields end-2]
+        if {$worst eq "" || ($sense eq "max" && $value > $worst)} {
+            set worst $value
+            set corner [lindex [split [string trim [lindex $fields 1] {"}] " "] 0]
+        }
+    }
+    if {$worst eq ""} {
+        fail "no figure of $row in $spec/values.csv"
+    }
+    return $corner
+}
+
+set style "set terminal pngcairo size 640,400 font 'sans,10'\nset grid\n"
+
+# Bus settling at the hand-over, typical, case up
+set data $spec/settle/tt/settle_up.dat
+if {![file readable $data]} {
+    fail "cannot read $data"
+}
+gnuplot "$style
+set output 'doc/settle.png'
+set xlabel 'time (ns)'
+set ylabel 'bus line (V)'
+set key bottom right
+plot '$data' using (\$1*1e9-7000):4 skip 1 with lines lw 2 title 'busr', \
+     '' using (\$1*1e9-7000):5 skip 1 with lines lw 2 title 'buss', \
+     '' using (\$1*1e9-7000):(\$3/4) skip 1 with lines dt 2 title 'osel / 4'
+"
+puts "plots: wrote doc/settle.png from $data"
+
+# Linearity residuals at the worst corner, both gains
+set corner [worst_corner linearity max]
+set post $spec/inl/$corner/post.log
+# The post step reads the high-gain run first and the low-gain run second
+set reads 0
+set tables {high {} low {}}
+foreach line [split [read_text $post] "\n"] {
+    if {[regexp {^inl: read } $line]} {
+        incr reads
+        set gain [lindex {none high low} [expr {min($reads, 2)}]]
+    }
+    if {[regexp {^inl: level\s+([0-9]+): ([0-9.eE+-]+) A, ([0-9.eE+-]+) V, residual ([0-9.eE+-]+) mV} $line -> level current vout residual]} {
+        dict lappend tables $gain "$level $residual"
+    }
+}
+if {$reads != 2} {
+    fail "$post: $reads runs read, 2 expected"
+}
+foreach gain {high low} {
+    if {[llength [dict get $tables $gain]] != 16} {
+        fail "$post: [llength [dict get $tables $gain]] levels at $gain gain, 16 expected"
+    }
+    write_text build/inl_$gain.dat "[join [dict get $tables $gain] \n]\n"
+}
+gnuplot "$style
+set output 'doc/inl.png'
+set xlabel 'photocurrent level'
+set ylabel 'residual from the fit (mV)'
+set title 'INL at $corner'
+plot 'build/inl_high.dat' using 1:2 with linespoints lw 2 title 'high gain', \
+     'build/inl_low.dat' using 1:2 with linespoints lw 2 title 'low gain'
+"
+puts "plots: wrote doc/inl.png from $post"
+
+# Noise terms at the worst corner
+set corner [worst_corner noise max]
+set log $spec/noise/$corner/run.log
+set terms {ctia_uv CTIA ktc_uv kTC follower_uv follower bias_uv bias vcm_uv vcm buffer_uv pair reference_uv references total_uv total}
+set rows {}
+set text [read_text $log]
+foreach {name label} $terms {
+    if {![regexp -line "^$name = (\[0-9.eE+-\]+)\$" $text -> value]} {
+        fail "$log: no $name"
+    }
+    lappend rows "\"$label\" $value"
+}
+write_text build/noise_terms.dat "[join $rows \n]\n"
+gnuplot "$style
+set output 'doc/noise.png'
+set ylabel 'output-referred rms (uV)'
+set title 'Noise terms at $corner'
+set style fill solid 0.6
+set boxwidth 0.6
+set yrange \[0:*\]
+plot 'build/noise_terms.dat' using 0:2:xtic(1) with boxes notitle
+"
+puts "plots: wrote doc/noise.png from $log"
