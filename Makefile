@@ -8,7 +8,7 @@ CROSSINGS := ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_hig
 JOBS ?= 8
 
 .PHONY: build model-build test check signoff seqr-test seqr-reset flow script-test cosim-smoke cases clean chain corners mc range wake wake-time pixel-dc overload crossings offset-200 \
-	layout drc lvs pex layout-png model
+	layout drc lvs pex layout-png model model-inl256 model-line640
 
 MODEL_SOURCES := model/model_params.sv model/channel_model.sv model/bank_model.sv
 
@@ -57,6 +57,22 @@ mc: build layout
 # reference and the model against it
 model: build layout
 	signoff sim signoff/ascolgate.toml model --corner tt --samples 0 --out $(BUILD)/signoff/model
+
+# Model records from the typical parameter file of make model
+MODEL_PARAMS ?= $(BUILD)/signoff/model/spec/model/tt/model_params.txt
+MODEL_RECORDS := $(BUILD)/model/inl256_tb.vvp $(BUILD)/model/line640_tb.vvp
+
+$(MODEL_RECORDS): $(BUILD)/model/%_tb.vvp: $(MODEL_SOURCES) model/%_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s $*_tb -o $@ $^
+
+# Sweep 256 photocurrent levels at both gains
+model-inl256: $(BUILD)/model/inl256_tb.vvp
+	tclsh scripts/model_records.tcl inl256 $(MODEL_PARAMS)
+
+# Read a 640-column line of ten banks on one bus
+model-line640: $(BUILD)/model/line640_tb.vvp
+	tclsh scripts/model_records.tcl line640 $(MODEL_PARAMS)
 
 # Record the buffer range and wake runs and the pixel levels
 range:

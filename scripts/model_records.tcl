@@ -1,0 +1,184 @@
+# Model records outside CI
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc note {text} {
+    puts "$::record: $text"
+    flush stdout
+}
+
+proc fail {text} {
+    puts "$::record: FAILED, $text"
+    flush stdout
+    exit 1
+}
+
+set usage "usage: tclsh scripts/model_records.tcl inl256|line640 ?PARAMETER_FILE?"
+set record [lindex $argv 0]
+if {$record ni {inl256 line640} || [llength $argv] > 2} {
+    set record model-records
+    fail $usage
+}
+set record model-$record
+
+# Find the parameter file and the compiled testbench
+set params [file join $root build signoff model spec model tt model_params.txt]
+if {[llength $argv] == 2} {
+    set params [file normalize [lindex $argv 1]]
+}
+if {![file readable $params]} {
+    fail "no parameter file at $params, so nothing was run. Write it with make model (about 6 minutes)."
+}
+set name [string range $record 6 end]
+set testbench [file join $root build model ${name}_tb.vvp]
+if {![file readable $testbench]} {
+    fail "the testbench $testbench is missing, build it with make $record"
+}
+
+# Limits held here
+set full_scale 0.5
+set inl_limit_pct 0.3
+set offset_limit_mv 4.0
+set power_limit_mw 4.5
+
+set misses 0
+proc judge {what value limit unit {gates 1}} {
+    if {$value <= $limit} {
+        note [format "%s %.4g %s, limit %.4g %s: met" $what $value $unit $limit $unit]
+    } elseif {$gates} {
+        note [format "%s %.4g %s, limit %.4g %s: MISSED" $what $value $unit $limit $unit]
+        incr ::misses
+    } else {
+        note [format "%s %.4g %s, above %.4g %s, which the row holds on the 128 us line only" \
+            $what $value $unit $limit $unit]
+    }
+}
+
+# Run the testbench into its log
+set log [file join $root build model $name.log]
+note "parameters from $params"
+note "running $testbench, log in $log"
+set started [clock milliseconds]
+set status [catch {exec vvp -n $testbench +params=$params >& $log} result]
+set channel [open $log]
+set text [read $channel]
+close $channel
+if {$status} {
+    puts $text
+    fail "the testbench stopped ($result), see $log"
+}
+if {[regexp -line {^.*ERROR.*$} $text line]} {
+    fail "the testbench printed '$line'"
+}
+note [format "testbench ran in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+# Take each figure, which must be printed once
+proc figure {text name} {
+    set matches [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+    if {[llength $matches] != 2} {
+        fail "the testbench printed $name [expr {[llength $matches] / 2}] times, not once"
+    }
+    set value [lindex $matches 1]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        fail "$name is '$value', which is not a number"
+    }
+    return $value
+}
+
+if {[figure $text early_selects] != 0} {
+    fail "[figure $text early_selects] reads began before their pair was awake"
+}
+
+# Least-squares line about the means, and the worst residual
+proc fit {currents outputs} {
+    set count [llength $currents]
+    set mean_current [expr {[tcl::mathop::+ {*}$currents] / $count}]
+    set mean_output [expr {[tcl::mathop::+ {*}$outputs] / $count}]
+    set products 0.0
+    set squares 0.0
+    foreach current $currents output $outputs {
+        set products [expr {$products + ($current - $mean_current) * ($output - $mean_output)}]
+        set squares [expr {$squares + ($current - $mean_current) ** 2}]
+    }
+    set slope [expr {$products / $squares}]
+    set worst 0.0
+    set worst_level 0
+    set level 0
+    foreach current $currents output $outputs {
+        set residual [expr {$output - $mean_output - $slope * ($current - $mean_current)}]
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+            set worst_level $level
+        }
+        incr level
+    }
+    return [list $slope $worst $worst_level]
+}
+
+if {$name eq "inl256"} {
+    foreach gain {high low} {
+        set currents {}
+        set reads {}
+        set settled {}
+        foreach {- current read level_settled} [regexp -all -inline -line \
+                "^level $gain \\d+ (\\S+) (\\S+) (\\S+)\\s*$" $text] {
+            lappend currents $current
+            lappend reads $read
+            lappend settled $level_settled
+        }
+        if {[llength $currents] != 256} {
+            fail "$gain gain has [llength $currents] levels, 256 are needed"
+        }
+        for {set level 1} {$level < 256} {incr level} {
+            if {[lindex $currents $level] <= [lindex $currents [expr {$level - 1}]]} {
+                fail "$gain gain: level $level does not rise above the level before it"
+            }
+        }
+
+        # Fit the read at the sample instant, then the settled level
+        lassign [fit $currents $reads] slope worst level
+        set pct [expr {abs($worst) / $full_scale * 100}]
+        note [format "%s gain: slope %.6g V/A, worst residual %.4f mV at level %d (%.4g A)" \
+            $gain $slope [expr {$worst * 1e3}] $level [lindex $currents $level]]
+        judge "$gain gain, INL at the sample instant" $pct $inl_limit_pct %
+        lassign [fit $currents $settled] - worst_settled level_settled
+        note [format "%s gain: settled levels alone, worst residual %.3g uV at level %d" \
+            $gain [expr {$worst_settled * 1e6}] $level_settled]
+        puts [format "inl_%s_pct = %.5f" $gain $pct]
+        puts [format "inl_%s_worst_level = %d" $gain $level]
+        puts [format "inl_%s_settled_pct = %.5f" $gain [expr {abs($worst_settled) / $full_scale * 100}]]
+    }
+} else {
+    foreach line [split $text \n] {
+        if {[string match "line640: *" $line]} {
+            puts $line
+        }
+    }
+    set fpn [figure $text line_fpn_mv]
+    set power [figure $text line_power_mw]
+    set energy [figure $text read_energy_pj]
+    set back_to_back [figure $text back_to_back_power_mw]
+    set back_to_back_energy [figure $text back_to_back_energy_pj]
+    set budget [figure $text budget_power_mw]
+    set bus_misses [figure $text bus_misses]
+    judge "column-to-column sigma over 640 columns" $fpn $offset_limit_mv mV
+    judge "line power, 128 us line, pairs from the scan" $power $power_limit_mw mW
+    judge "line power, lines back to back" $back_to_back $power_limit_mw mW 0
+    if {$bus_misses != 0} {
+        note "$bus_misses column reads missed their settled value by more than 2 mV: MISSED"
+        incr misses
+    } else {
+        note "every column read is within 2 mV of its settled value on both bus lines: met"
+    }
+    foreach {figure_name value} [list line_fpn_mv $fpn line_power_mw $power read_energy_pj $energy \
+            back_to_back_power_mw $back_to_back back_to_back_energy_pj $back_to_back_energy \
+            budget_power_mw $budget bus_error_uniform_mv [figure $text bus_error_uniform_mv] \
+            bus_error_bars_mv [figure $text bus_error_bars_mv] bus_misses $bus_misses] {
+        puts "$figure_name = $value"
+    }
+}
+
+if {$misses} {
+    fail "figures that missed their limits: $misses"
+}
+note "done, every figure held to a limit met it"
