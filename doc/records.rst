@@ -639,3 +639,144 @@ At commit ``408e5d7`` it gave a sigma of 1.82 mV against the specification's
 4 mV, with samples from -4.23 to 5.55 mV. The 30-sample run of the same
 commit gave 1.81 mV.
 
+
+Model records
+-------------
+
+Two records are too long for CI and are made with the channel's real-number
+model (``model/``) in Icarus. Both read the parameter file that ``make
+model`` writes at typical, ``build/signoff/model/spec/model/tt/model_params.txt``,
+and stop with a failure when it is missing. You run them with:
+
+.. code-block:: sh
+
+   make model            # only if the parameter file is not there yet
+   make model-inl256
+   make model-line640
+
+``MODEL_PARAMS=FILE`` points both at another parameter file. Each target
+compiles its testbench (``model/inl256_tb.sv`` or ``model/line640_tb.sv``),
+and ``scripts/model_records.tcl`` runs it, keeps its log in ``build/model/``,
+holds the figures to their limits and exits non-zero when one is missed or
+when the testbench does not finish. Every seed is fixed and the sampled
+noise is off, so a rerun gives the same figures.
+
+Linearity sweep
+~~~~~~~~~~~~~~~
+
+``make model-inl256`` reads 256 photocurrent levels at each gain, evenly
+spaced from dark to full scale as in the linearity deck (0.5 V on 50 fF in
+30 us, 0.833 nA at high gain, and five times that at low gain). Each level
+is read in column 0, whose offset is set to zero, after a dark column 63, so
+that each bus line steps by the whole signal as in the model's settled
+figure. A least-squares line is fitted to the differential output at the
+sample instant against photocurrent, and the INL is the largest residual as
+a share of the 0.5 V full scale. The same fit of the settled levels alone is
+printed beside it.
+
+Line of 640 columns
+~~~~~~~~~~~~~~~~~~~
+
+The bank model has one bus of its own, so ten instances cannot share one
+bus without a change to the model. ``make model-line640`` therefore runs one
+bank model ten times in a row on one bus. As the first column of bank b
+takes the bus, the bank draws its 64 offsets again from seed b + 1 (seeds 1
+to 10), and the bus starts from the level that the last column of the bank
+before it left. The scan runs at one column a half-clock, as the sequencer
+does, and the line is read twice, with the second read kept.
+
+A uniform line at half scale (0.417 nA, high gain) gives the column-to-column
+sigma of the settled differential output over the 640 columns. Each bus line
+at the sample instant is compared with the column's own settled level, and
+every column that misses it by more than 2 mV is listed. That check is also
+run on a line of dark and full-scale columns in turn, in which each bus line
+steps by the whole signal at every column, across the bank boundaries too.
+
+The pair charge is counted from the scan: 1280 pair half-clocks a line,
+0.36 mA of the line at 128 us. The line power budget and the model's own row
+count two pairs awake for the whole 128 us line (640 column-clock periods),
+which is twice the charge of a scan at one column a half-clock. The record
+prints the line on both bases, and also with lines read back to back, one
+every 64.1 us, where the bias and column sources stay the same but the
+clamp and pair charges come twice as often. The energy per column read is
+the line's energy divided by 640.
+
+Results
+~~~~~~~
+
+The figures below are from ``make model-inl256`` and ``make model-line640``
+at commit ``6a7bc7e``. The parameter file was written by ``make model`` at
+typical on the circuits of commit ``90d9411``, which the model commits do
+not change. In that run the model agreed with the transistors within
+1.431 mV, and its offset sigma was 2.61 mV over ten mismatch draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model at tt
+     - Limit
+     - Status
+   * - INL, 256 levels, high gain (worst level)
+     - 0.0009 % (level 255, 0.833 nA)
+     - 0.3 %
+     - met
+   * - INL, 256 levels, low gain (worst level)
+     - 0.0010 % (level 255, 4.17 nA)
+     - 0.3 %
+     - met
+   * - Column-to-column sigma, 640 columns
+     - 2.598 mV
+     - 4 mV (offset)
+     - met
+   * - Line power, 128 us line, pairs from the scan
+     - 3.823 mW (2.124 mA), 765 pJ a column read
+     - 4.5 mW (own row)
+     - met
+   * - Line power, 128 us line, two pairs throughout (the row's form)
+     - 4.479 mW (2.488 mA), 896 pJ a column read
+     - 4.5 mW (own row)
+     - met
+   * - Line power, lines back to back every 64.1 us
+     - 4.557 mW (2.532 mA), 456 pJ a column read
+     - 4.5 mW (own row)
+     - above
+   * - Worst bus error at the sample instant, uniform line
+     - 0.001 mV
+     - 2 mV
+     - met
+   * - Worst bus error at the sample instant, dark and full-scale columns
+     - 0.102 mV
+     - 2 mV
+     - met
+   * - Columns over 2 mV
+     - none of 640, in either line
+     -
+     - met
+
+The ten banks' sigmas run from 2.39 to 2.74 mV and their means from 238.20 to
+239.36 mV. Bank 0 (seed 1) gives 2.739 mV, the same as the model's window
+figure. The pixel CTIAs of the row, outside the line figures, draw 0.368 mW.
+
+Read these figures with the model's limits in mind:
+
+* The model's CTIA, follower and hold are linear gains, and the CTIA is cut
+  only at the supply, which no level reaches. The sweep's INL therefore
+  shows the pair's slew and settling alone. The settled levels fit the line
+  within 0.001 uV, and the reads at the sample instant fall short of them by
+  0.04 mV at half scale and 0.09 mV at full scale. The 0.3 % row is held by
+  the linearity bench on transistors, and this sweep cannot stand in for it.
+* The 640-column sigma is a draw from the model's offset sigma, which comes
+  from ten transistor runs. It shows the spread of a longer line and is not
+  a new measure of mismatch.
+* The model's settling time constant and slew were taken with one bank's
+  5 pF bus line. A bus that spans ten banks carries more off switches and
+  wire, which the model does not know, so the bus check holds only for that
+  load.
+* With lines read back to back the line draws 4.557 mW, above the own row's
+  4.5 mW. The row holds the 128 us line, where the line meets it.
+
+Not run: ``make model`` itself (the parameter file was used as found), any
+corner but tt, because only the typical parameter file exists, the line and
+the sweep with the sampled noise on, and the planted bias fault of the line
+power row.
