@@ -755,8 +755,8 @@ not change. In that run the model agreed with the transistors within
      - met
 
 The ten banks' sigmas run from 2.39 to 2.74 mV and their means from 238.20 to
-239.36 mV. Bank 0 (seed 1) gives 2.739 mV, the same as the model's window
-figure. The pixel CTIAs of the row, outside the line figures, draw 0.368 mW.
+239.36 mV. Bank 0 (seed 1) gives 2.739 mV, within 0.001 mV of the model's
+window figure, which is read at the sample instant. The pixel CTIAs of the row, outside the line figures, draw 0.368 mW.
 
 Read these figures with the model's limits in mind:
 
