@@ -34,10 +34,10 @@ check: seqr-test seqr-reset script-test cosim-smoke
 signoff: build layout
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # Run the whole channel at typical
 chain: build
@@ -166,3 +166,11 @@ cosim-smoke: build
 
 clean:
 	rm -rf $(BUILD)
+
+# Write the datasheet and its plots from the last full sign-off run (make
+# signoff), naming that run, for example RUN="the CI run of commit 1234567"
+datasheet:
+	tclsh scripts/datasheet.tcl "$(RUN)"
+
+plots:
+	tclsh scripts/plots.tcl
