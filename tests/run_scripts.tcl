@@ -3,8 +3,18 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-# Each case: name, script, and either the figures expected within 2 %
-# or the text that the refusal must contain
+# How each script is pointed at a case folder, and the settings it needs
+set modes {
+    settle {} glitch {} inl {}
+    model --from flow --from logic --from datasheet --check plots --worst
+}
+set settings {model {SIGNOFF_VDD 1.8}}
+
+# Figures that a script prints before a later step can fail
+set early {model {param_* follower_gain hold_gain} logic {failures}}
+
+# Each case: name, script, and either the figures expected (numbers within
+# 2 %, words exactly) or the pattern that the refusal must contain
 set known {
     settle_worst_up_busr settle {
         error_up_busr_mv 1.2 error_up_buss_mv 0.6 error_down_busr_mv 0.9
@@ -65,12 +75,19 @@ set refused {
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
 # signoff does. Returns exit status, output and error text.
 proc run_script {script folder {through_environment 0}} {
-    global root
+    global root modes settings
     set command [list [info nameofexecutable] [file join $root scripts $script.tcl]]
     if {$through_environment} {
         set ::env(SIGNOFF_DIR) $folder
     } else {
-        lappend command $folder
+        lappend command {*}[dict get $modes $script] $folder
+    }
+    set names {}
+    if {[dict exists $settings $script]} {
+        dict for {name value} [dict get $settings $script] {
+            set ::env($name) $value
+            lappend names $name
+        }
     }
     set status 0
     set output ""
@@ -80,7 +97,7 @@ proc run_script {script folder {through_environment 0}} {
         set output [exec {*}$command 2> $error_file]
     } trap CHILDSTATUS {message options} {
         set status [lindex [dict get $options -errorcode] 2]
-        set output $message
+        regsub {\n?child process exited abnormally$} $message "" output
     } on error {message} {
         set status -1
     }
@@ -90,18 +107,51 @@ proc run_script {script folder {through_environment 0}} {
         close $channel
         file delete $error_file
     }
-    unset -nocomplain ::env(SIGNOFF_DIR)
+    foreach name [list SIGNOFF_DIR {*}$names] {
+        unset -nocomplain ::env($name)
+    }
     return [list $status $output $errors]
 }
 
+# Figures printed as NAME = VALUE, and the names printed more than once
 proc figures {output} {
     set found {}
     foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set found $name $value
+        if {[regexp {^(\w+) = (.+)$} $line -> name value]} {
+            dict lappend found $name $value
         }
     }
     return $found
+}
+
+proc repeated {found} {
+    set names {}
+    dict for {name values} $found {
+        if {[llength $values] > 1} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Figures that a refusal must not print: all but those printed before a later step
+proc late_figures {script found} {
+    global early
+    set names {}
+    foreach name [dict keys $found] {
+        set allowed 0
+        if {[dict exists $early $script]} {
+            foreach pattern [dict get $early $script] {
+                if {[string match $pattern $name]} {
+                    set allowed 1
+                }
+            }
+        }
+        if {!$allowed} {
+            lappend names $name
+        }
+    }
+    return $names
 }
 
 set passed 0
@@ -126,11 +176,22 @@ foreach {name script expected} $known {
         lappend problems "exit status $status: [string trim $errors]"
     } else {
         set found [figures $output]
+        foreach figure [repeated $found] {
+            lappend problems "$figure printed more than once"
+        }
         dict for {figure value} $expected {
             if {![dict exists $found $figure]} {
                 lappend problems "no $figure"
-            } elseif {abs([dict get $found $figure] - $value) > 0.02 * abs($value)} {
-                lappend problems "$figure = [dict get $found $figure], expected $value"
+                continue
+            }
+            set got [lindex [dict get $found $figure] end]
+            if {[string is double -strict $value]} {
+                set wrong [expr {![string is double -strict $got] || abs($got - $value) > 0.02 * abs($value)}]
+            } else {
+                set wrong [expr {$got ne $value}]
+            }
+            if {$wrong} {
+                lappend problems "$figure = $got, expected $value"
             }
         }
     }
@@ -152,11 +213,14 @@ foreach {name script reason} $refused {
     if {$status == 0} {
         lappend problems "exit status 0"
     }
-    if {[string first $reason $errors] < 0} {
-        lappend problems "no '$reason' in: [string trim $errors]"
+    # Some scripts print their refusal as the last line of their output
+    set failure "[string trim $errors]\n[lindex [split [string trim $output] \n] end]"
+    if {![string match "*$reason*" $failure]} {
+        lappend problems "no '$reason' in: [string trim $failure]"
     }
-    if {[dict size [figures $output]] > 0} {
-        lappend problems "printed a figure"
+    set late [late_figures $script [figures $output]]
+    if {[llength $late] > 0} {
+        lappend problems "printed [join $late {, }]"
     }
     report $name $problems
 }
