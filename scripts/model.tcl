@@ -20,11 +20,27 @@ proc setting {name} {
     return $::env($name)
 }
 
-set folder [setting SIGNOFF_DIR]
-set header [setting SIGNOFF_HEADER]
-set netlist [setting SIGNOFF_NETLIST]
-set vdd [setting SIGNOFF_VDD]
-set corner [setting SIGNOFF_CORNER]
+# Simulate under signoff, or read the logs of an earlier run with --from
+set from ""
+if {[llength $argv] > 0} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--from"} {
+        fail "usage: tclsh scripts/model.tcl ?--from RUN_FOLDER?"
+    }
+    set from [file normalize [lindex $argv 1]]
+    if {![file isdirectory $from]} {
+        fail "run folder $from does not exist"
+    }
+}
+if {$from eq ""} {
+    set folder [setting SIGNOFF_DIR]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set vdd [setting SIGNOFF_VDD]
+    set corner [setting SIGNOFF_CORNER]
+} else {
+    set folder $from
+    set vdd [setting SIGNOFF_VDD]
+}
 
 # Fixed seeds of the mismatch runs
 set seeds {1 2 3 4 5 6 7 8 9 10}
@@ -34,7 +50,10 @@ set columns {h1 high h2 high h3 high l1 low l2 low l3 low}
 
 # Write one deck into the run folder with its paths filled in
 proc write_deck {name copy {seed 1}} {
-    global root folder header netlist
+    global root folder header netlist from
+    if {$from ne ""} {
+        return [file join $folder $copy.sp]
+    }
     set source [file join $root model decks $name.sp]
     if {[catch {open $source} channel]} {
         fail "cannot read $source"
@@ -52,14 +71,15 @@ proc write_deck {name copy {seed 1}} {
 
 # Run a deck in the run folder and return its log
 proc run_deck {deck} {
-    global folder
+    global folder from
     set log [file rootname $deck].log
     set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck >& $log} result]
+    set status 0
+    if {$from eq ""} {
+        set status [catch {exec ngspice -b $deck >& $log} result]
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [read_log $log]
     if {$status} {
         fail "ngspice stopped on [file tail $deck] ($result), see $log"
     }
@@ -68,7 +88,21 @@ proc run_deck {deck} {
             fail "[file tail $deck]: [string trim $line], see $log"
         }
     }
-    note [format "%s ran in %.1f s" [file tail $deck] $seconds]
+    if {$from eq ""} {
+        note [format "%s ran in %.1f s" [file tail $deck] $seconds]
+    } else {
+        note "read [file tail $log]"
+    }
+    return $text
+}
+
+proc read_log {log} {
+    if {![file readable $log]} {
+        fail "cannot read $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
     return $text
 }
 
@@ -96,7 +130,11 @@ proc figures {text names source} {
 
 set params [dict create vdd $vdd]
 set started [clock seconds]
-note "corner $corner, runs in $folder"
+if {$from eq ""} {
+    note "corner $corner, runs in $folder"
+} else {
+    note "logs of an earlier run in $folder"
+}
 
 # Pixel: CTIA and follower
 set text [run_deck [write_deck pixel pixel]]
@@ -151,12 +189,14 @@ dict set params t_clamp [dict get $reference t_clamp]
 set order {vdd tint ctia_reset ctia_gain_high ctia_gain_low sf_reset sf_gain pedestal_r pedestal_s
     offset_sigma tau slew wake noise i_active i_off i_colsrc i_bias i_clamp i_ctia t_clamp}
 set file [file join $folder model_params.txt]
-set channel [open $file w]
-foreach name $order {
-    puts $channel "$name [dict get $params $name]"
+if {$from eq ""} {
+    set channel [open $file w]
+    foreach name $order {
+        puts $channel "$name [dict get $params $name]"
+    }
+    close $channel
+    note "parameters written to $file"
 }
-close $channel
-note "parameters written to $file"
 foreach name $order {
     puts "param_$name = [dict get $params $name]"
 }
@@ -167,7 +207,7 @@ flush stdout
 
 # Run the model at each reference point
 set testbench [file join $root build model model_tb.vvp]
-if {![file exists $testbench]} {
+if {$from eq "" && ![file exists $testbench]} {
     fail "the model testbench $testbench is missing, build it with make model-build"
 }
 set worst 0.0
@@ -175,10 +215,11 @@ set model {}
 foreach {column gain} $columns {
     set current [dict get $reference current_$column]
     set log [file join $folder model_$column.log]
-    set status [catch {exec vvp -n $testbench +params=$file +iph=$current +gain=$gain +seed=1 >& $log} result]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set status 0
+    if {$from eq ""} {
+        set status [catch {exec vvp -n $testbench +params=$file +iph=$current +gain=$gain +seed=1 >& $log} result]
+    }
+    set text [read_log $log]
     if {$status} {
         fail "the model stopped at $column ($result), see $log"
     }

@@ -47,6 +47,15 @@ set known {
     inl_worst_first inl {
         residual_00_mv -0.896 residual_05_mv 0.468 residual_15_mv 0.196 inl_pct 0.1792
     }
+    model_worst_first model {
+        param_vdd 1.8 param_tint 3e-5 param_ctia_reset 0.75 param_sf_gain 0.855
+        param_pedestal_r -0.004 param_offset_sigma 2.58199e-3 param_noise 3.8e-4
+        param_i_colsrc 2e-6 param_t_clamp 5e-6 hold_gain 0.95
+        agree_mv 3.0 line_power_mw 4.45 read_energy_pj 890 window_fpn_mv 2.7
+    }
+    model_worst_last model {
+        param_offset_sigma 2.58199e-3 param_sf_gain 0.855 agree_mv 3.5
+    }
 }
 
 set refused {
@@ -70,6 +79,15 @@ set refused {
     inl_missing_file        inl    "cannot read"
     inl_unparsed_line       inl    "cannot parse"
     inl_missing_column      inl    "no column vout"
+    model_missing_log       model  "cannot read */offset_7.log"
+    model_missing_figure    model  "pixel.sp printed no i_colsrc"
+    model_not_number        model  "pair.sp gave tau as '1,2E-08', which is not a number"
+    model_nan_offset        model  "offset_3.sp gave offset as 'nan'"
+    model_timestep          model  "pair.sp: doAnalyses: TRAN:  Timestep too small"
+    model_reference_short   model  "reference.sp printed no diff_l3_mv"
+    model_short_figure      model  "the model at l2 did not print window_fpn_mv exactly once"
+    model_error_printed     model  "the model at h3 printed 'model: ERROR bus line"
+    model_missing_run       model  "cannot read */model_l3.log"
 }
 
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
