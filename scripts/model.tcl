@@ -167,7 +167,9 @@ foreach offset $offsets {
     set sum [expr {$sum + ($offset - $mean) ** 2}]
 }
 set sigma [expr {sqrt($sum / ($count - 1))}]
-if {$sigma <= 0} {
+# Compare the offsets themselves, because rounding in the mean leaves a sigma
+# of about 1e-19 when every run gives the same offset
+if {[llength [lsort -unique -real $offsets]] < 2} {
     fail "the $count mismatch runs gave the same offset, so mismatch did not act"
 }
 dict set params offset_sigma $sigma

@@ -84,6 +84,7 @@ set refused {
     model_not_number        model  "pair.sp gave tau as '1,2E-08', which is not a number"
     model_nan_offset        model  "offset_3.sp gave offset as 'nan'"
     model_timestep          model  "pair.sp: doAnalyses: TRAN:  Timestep too small"
+    model_same_offsets      model  "mismatch did not act"
     model_reference_short   model  "reference.sp printed no diff_l3_mv"
     model_short_figure      model  "the model at l2 did not print window_fpn_mv exactly once"
     model_error_printed     model  "the model at h3 printed 'model: ERROR bus line"
