@@ -1,44 +1,61 @@
 # Sequencer flow on sky130hd
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
 
 proc fail {message} {
     puts "flow: $message"
     exit 1
 }
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists ::env($name)] || ![file isdirectory $::env($name)]} {
-        fail "$name is not set to a folder"
+# Run the flow, or read the reports of an earlier run with --from
+set from ""
+if {[llength $argv] > 0} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--from"} {
+        fail "usage: tclsh scripts/flow.tcl ?--from WORK_FOLDER?"
+    }
+    set from [file normalize [lindex $argv 1]]
+    if {![file isdirectory $from]} {
+        fail "work folder $from does not exist"
     }
 }
-set flow_home $::env(FLOW_HOME)
+cd $root
 
-# Start from an empty work folder, outside the flow's own tree
-set work [file join $root build flow]
-file delete -force $work
-file mkdir $work
-set log [file join $work flow.log]
-set config [file join $root flow config.mk]
-
-# Run the stock stages one at a time
-set started [clock seconds]
-foreach stage {synth floorplan place cts route finish} {
-    puts "flow: $stage"
-    flush stdout
-    set stage_start [clock seconds]
-    set status [catch {
-        exec make -C $work -f [file join $flow_home Makefile] \
-            DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2 $stage >>& $log
-    }]
-    if {$status} {
-        puts [exec tail -n 20 $log]
-        fail "$stage failed, log in $log"
+if {$from eq ""} {
+    foreach name {FLOW_HOME PDK_ROOT} {
+        if {![info exists ::env($name)] || ![file isdirectory $::env($name)]} {
+            fail "$name is not set to a folder"
+        }
     }
-    puts "flow: $stage done in [expr {[clock seconds] - $stage_start}] s"
+    set flow_home $::env(FLOW_HOME)
+
+    # Start from an empty work folder, outside the flow's own tree
+    set work [file join $root build flow]
+    file delete -force $work
+    file mkdir $work
+    set log [file join $work flow.log]
+    set config [file join $root flow config.mk]
+
+    # Run the stock stages one at a time
+    set started [clock seconds]
+    foreach stage {synth floorplan place cts route finish} {
+        puts "flow: $stage"
+        flush stdout
+        set stage_start [clock seconds]
+        set status [catch {
+            exec make -C $work -f [file join $flow_home Makefile] \
+                DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2 $stage >>& $log
+        }]
+        if {$status} {
+            puts [exec tail -n 20 $log]
+            fail "$stage failed, log in $log"
+        }
+        puts "flow: $stage done in [expr {[clock seconds] - $stage_start}] s"
+    }
+    puts "flow: all stages done in [expr {[clock seconds] - $started}] s"
+} else {
+    set work $from
+    puts "flow: reports of an earlier run in $work"
 }
-puts "flow: all stages done in [expr {[clock seconds] - $started}] s"
 
 set reports [file join $work reports sky130hd seqr base]
 set logs [file join $work logs sky130hd seqr base]
@@ -60,7 +77,11 @@ proc metric {text key} {
     if {[llength $values] == 0} {
         fail "no $key in the metrics"
     }
-    return [lindex $values end]
+    set value [lindex $values end]
+    if {![string is double -strict $value]} {
+        fail "$key in the metrics is '$value', not a number"
+    }
+    return $value
 }
 
 # Count routing violations in the router's report and check its metric
@@ -82,9 +103,12 @@ set antenna_violations [expr {max($antenna_pins, $antenna_nets)}]
 set slack_report [read_report [file join $reports 6_corner_slack.rpt]]
 foreach corner {slow fast} {
     foreach check {setup hold} {
-        if {![regexp -line -- "^$corner $check (\\S+)\$" $slack_report -> value]
-                || ![string is double -strict $value]} {
+        if {![regexp -line -- "^$corner $check (\\S+)\$" $slack_report -> value]} {
             fail "no $check slack for corner $corner"
+        }
+        # Refuse nan and inf as well, because Tcl takes them for numbers
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            fail "$check slack for corner $corner is '$value', not a number"
         }
         set slack($check,$corner) $value
     }

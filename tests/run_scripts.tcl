@@ -56,6 +56,16 @@ set known {
     model_worst_last model {
         param_offset_sigma 2.58199e-3 param_sf_gain 0.855 agree_mv 3.5
     }
+    flow_antenna_pins flow {
+        route_violations 2 antenna_violations 3
+        setup_slack_slow_ns 12.5 hold_slack_slow_ns 0.31
+        setup_slack_fast_ns 40.2 hold_slack_fast_ns -0.05
+    }
+    flow_antenna_nets flow {
+        route_violations 0 antenna_violations 4
+        setup_slack_slow_ns -1.5 hold_slack_slow_ns 0.52
+        setup_slack_fast_ns 45.0 hold_slack_fast_ns 0.12
+    }
 }
 
 set refused {
@@ -89,6 +99,13 @@ set refused {
     model_short_figure      model  "the model at l2 did not print window_fpn_mv exactly once"
     model_error_printed     model  "the model at h3 printed 'model: ERROR bus line"
     model_missing_run       model  "cannot read */model_l3.log"
+    flow_missing_report     flow   "missing report */6_corner_slack.rpt"
+    flow_count_mismatch     flow   "router report has 2 violations, its metric 3"
+    flow_missing_metric     flow   "no detailedroute__antenna__violating__nets in the metrics"
+    flow_metric_not_number  flow   "detailedroute__antenna__violating__pins in the metrics is '3e+'"
+    flow_slack_missing      flow   "no setup slack for corner slow"
+    flow_slack_nan          flow   "hold slack for corner fast is 'nan'"
+    flow_slack_garbled      flow   "hold slack for corner slow is '0.31.0'"
 }
 
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
