@@ -1,8 +1,28 @@
 # Logic bench: the sequencer around the bank model, then its reset test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc stop {message} {
+    puts "logic: ERROR $message"
+    exit 1
+}
+
+# Run the benches, or read their output from an earlier run with --from
+set from ""
+if {[llength $argv] > 0} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--from"} {
+        stop "usage: tclsh scripts/logic.tcl ?--from RUN_FOLDER?"
+    }
+    set from [file normalize [lindex $argv 1]]
+    if {![file isdirectory $from]} {
+        stop "run folder $from does not exist"
+    }
+}
+
 cd $root
-if {[info exists env(SIGNOFF_DIR)]} {
+if {$from ne ""} {
+    set work $from
+} elseif {[info exists env(SIGNOFF_DIR)]} {
     set work $env(SIGNOFF_DIR)
 } else {
     set work [file join $root build logic]
@@ -13,11 +33,6 @@ file mkdir $work
 set params [file join $root tests cases logic_params.txt]
 
 set model {model/model_params.sv model/channel_model.sv model/bank_model.sv}
-
-proc stop {message} {
-    puts "logic: ERROR $message"
-    exit 1
-}
 
 # Run a tool and return what it printed; any exit status but 0 stops the bench
 proc run {what args} {
@@ -41,6 +56,26 @@ proc require_files {files} {
     }
 }
 
+# Keep a testbench's output in the work folder
+proc save_output {name output} {
+    global work
+    set channel [open [file join $work $name.log] w]
+    puts -nonewline $channel $output
+    close $channel
+}
+
+# Read back the output of an earlier run
+proc saved_output {name} {
+    global work
+    set log [file join $work $name.log]
+    require_files [list $log]
+    puts "logic: reading $log"
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    return $output
+}
+
 # Print a testbench's lines, keeping back any that look like a figure
 proc relay {output} {
     foreach line [split $output \n] {
@@ -60,25 +95,35 @@ proc count_from {output pattern what} {
 }
 
 # Build and run the sequencer with the bank model
-set sources [list rtl/seqr.sv {*}$model tests/logic_tb.sv]
-require_files [list {*}$sources $params]
-puts "logic: compiling [join $sources { }]"
-set image [file join $work logic_tb.vvp]
-puts -nonewline [run iverilog iverilog -g2012 -Wall -s logic_tb -o $image {*}$sources]
-puts "logic: running logic_tb with $params"
-set output [run logic_tb vvp -n $image +params=$params]
+if {$from eq ""} {
+    set sources [list rtl/seqr.sv {*}$model tests/logic_tb.sv]
+    require_files [list {*}$sources $params]
+    puts "logic: compiling [join $sources { }]"
+    set image [file join $work logic_tb.vvp]
+    puts -nonewline [run iverilog iverilog -g2012 -Wall -s logic_tb -o $image {*}$sources]
+    puts "logic: running logic_tb with $params"
+    set output [run logic_tb vvp -n $image +params=$params]
+    save_output logic_tb $output
+} else {
+    set output [saved_output logic_tb]
+}
 relay $output
 set failures [count_from $output {^logic_tb: (\d+) of \d+ checks failed$} "logic_tb checks"]
 puts "failures = $failures"
 
 # Build and run the reset test of the sequencer alone
-set sources {rtl/seqr.sv tests/seqr_reset_tb.sv}
-require_files $sources
-puts "logic: compiling [join $sources { }]"
-set image [file join $work seqr_reset_tb.vvp]
-puts -nonewline [run iverilog iverilog -g2012 -Wall -o $image {*}$sources]
-puts "logic: running seqr_reset_tb"
-set output [run seqr_reset_tb vvp -n $image]
+if {$from eq ""} {
+    set sources {rtl/seqr.sv tests/seqr_reset_tb.sv}
+    require_files $sources
+    puts "logic: compiling [join $sources { }]"
+    set image [file join $work seqr_reset_tb.vvp]
+    puts -nonewline [run iverilog iverilog -g2012 -Wall -o $image {*}$sources]
+    puts "logic: running seqr_reset_tb"
+    set output [run seqr_reset_tb vvp -n $image]
+    save_output seqr_reset_tb $output
+} else {
+    set output [saved_output seqr_reset_tb]
+}
 relay $output
 set unknown [count_from $output {^\s*unknown_outputs\s*=\s*(\d+)\s*$} "unknown_outputs"]
 puts "unknown_outputs = $unknown"

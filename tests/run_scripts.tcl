@@ -66,6 +66,9 @@ set known {
         setup_slack_slow_ns -1.5 hold_slack_slow_ns 0.52
         setup_slack_fast_ns 45.0 hold_slack_fast_ns 0.12
     }
+    logic_counts logic {
+        failures 3 unknown_outputs 7
+    }
 }
 
 set refused {
@@ -106,6 +109,10 @@ set refused {
     flow_slack_missing      flow   "no setup slack for corner slow"
     flow_slack_nan          flow   "hold slack for corner fast is 'nan'"
     flow_slack_garbled      flow   "hold slack for corner slow is '0.31.0'"
+    logic_missing_log       logic  "cannot read */seqr_reset_tb.log"
+    logic_no_summary        logic  "expected one line of logic_tb checks, found 0"
+    logic_two_summaries     logic  "expected one line of logic_tb checks, found 2"
+    logic_unknown_x         logic  "expected one line of unknown_outputs, found 0"
 }
 
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
