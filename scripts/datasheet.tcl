@@ -1,7 +1,6 @@
 # Datasheet from a sign-off run
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
 
 proc fail {message} {
     puts stderr "datasheet: ERROR $message"
@@ -18,11 +17,15 @@ proc read_text {path} {
     return $text
 }
 
-# Name the run that made the figures
-if {[llength $argv] != 1 || [string trim [lindex $argv 0]] eq ""} {
-    fail "usage: tclsh scripts/datasheet.tcl \"RUN NAME\""
+# Name the run that made the figures, or give a folder to check with --check
+set check ""
+if {[llength $argv] == 2 && [lindex $argv 0] eq "--check"} {
+    set check [file normalize [lindex $argv 1]]
+} elseif {[llength $argv] != 1 || [string trim [lindex $argv 0]] eq ""} {
+    fail "usage: tclsh scripts/datasheet.tcl \"RUN NAME\" | --check FOLDER"
 }
 set run [lindex $argv 0]
+cd $root
 
 # Read the rows of a configuration and the files it includes
 proc spec_rows {path config} {
@@ -129,17 +132,22 @@ proc source_of {row} {
     return "schematic"
 }
 
-# Gather the rows with their worst figures
-set pending [read_pending signoff/pending]
-set rows [concat [spec_rows signoff/ascolgate.toml ascolgate] [spec_rows signoff/colbuf.toml colbuf]]
-set values [dict create]
-foreach config {ascolgate colbuf} {
-    dict set values $config [read_values build/signoff/$config/spec/values.csv]
+# Worst of a row's figures and where it was taken
+proc worst_of {items sense} {
+    set worst ""
+    set at ""
+    foreach item $items {
+        lassign $item where value
+        if {$worst eq "" || ($sense eq "max" && $value > $worst) || ($sense eq "min" && $value < $worst)} {
+            set worst $value
+            set at $where
+        }
+    }
+    return [list $worst $at]
 }
 
-set binding {}
-set stretch {}
-foreach row $rows {
+# One row of the datasheet: about, limit, shown, at, source, status
+proc row_entry {row values pending} {
     set config [dict get $row config]
     set name [dict get $row name]
     foreach key {figure unit about} {
@@ -169,14 +177,7 @@ foreach row $rows {
     set key $config:spec:$name
     set found [expr {[dict exists $values $config $name]}]
     if {$found} {
-        set worst ""
-        foreach item [dict get $values $config $name] {
-            lassign $item where value
-            if {$worst eq "" || ($sense eq "max" && $value > $worst) || ($sense eq "min" && $value < $worst)} {
-                set worst $value
-                set at $where
-            }
-        }
+        lassign [worst_of [dict get $values $config $name] $sense] worst at
         set met [expr {$sense eq "max" ? $worst <= $bound : $worst >= $bound}]
         set shown "[figure $worst] [dict get $row unit]"
     } else {
@@ -194,7 +195,42 @@ foreach row $rows {
     } else {
         fail "row $key is neither met nor pending"
     }
-    set entry [list [dict get $row about] $limit [string trim $shown] $at [source_of $row] $status]
+    return [list [dict get $row about] $limit [string trim $shown] $at [source_of $row] $status]
+}
+
+# Print each row's worst figure, where it was taken and its status
+if {$check ne ""} {
+    set pending [read_pending [file join $check pending]]
+    set rows [spec_rows [file join $check rows.toml] ascolgate]
+    set values [dict create ascolgate [read_values [file join $check values.csv]]]
+    foreach row $rows {
+        set name [dict get $row name]
+        lassign [row_entry $row $values $pending] about limit shown at source status
+        if {$at ne ""} {
+            append shown " at $at"
+        }
+        puts "datasheet: $name, $limit: $shown, $source, $status"
+        if {$at ne ""} {
+            puts "${name}_worst = [lindex $shown 0]"
+            puts "${name}_at = $at"
+        }
+        puts "${name}_status = $status"
+    }
+    exit 0
+}
+
+# Gather the rows with their worst figures
+set pending [read_pending signoff/pending]
+set rows [concat [spec_rows signoff/ascolgate.toml ascolgate] [spec_rows signoff/colbuf.toml colbuf]]
+set values [dict create]
+foreach config {ascolgate colbuf} {
+    dict set values $config [read_values build/signoff/$config/spec/values.csv]
+}
+
+set binding {}
+set stretch {}
+foreach row $rows {
+    set entry [row_entry $row $values $pending]
     if {[dict get $row stretch]} {
         lappend stretch $entry
     } else {

@@ -69,6 +69,22 @@ set known {
     logic_counts logic {
         failures 3 unknown_outputs 7
     }
+    datasheet_worst_first datasheet {
+        settling_worst 3.87 settling_at ss_hot
+        settling_status {open: the pair settles late at the slow corners}
+        plate_floor_worst -0.076 plate_floor_at ff_hot plate_floor_status met
+        stability_worst 75.4 stability_at {ff_hot cload=10p} stability_status met
+        offset_worst 2.15 offset_at {tt, sigma of 30 samples} offset_status met
+        noise_300uv_worst 401 noise_300uv_at ff_hot noise_300uv_status {missed, stretch row}
+        model_agreement_status {open: the model bench has not been run}
+    }
+    datasheet_worst_last datasheet {
+        settling_worst 3.87 settling_at ss_hot
+        settling_status {open: the pair settles late at the slow corners}
+        plate_floor_worst -0.076 plate_floor_at ff_hot plate_floor_status met
+        stability_worst 75.4 stability_at {ff_hot cload=10p} stability_status met
+        noise_300uv_worst 401 noise_300uv_at ff_hot noise_300uv_status {missed, stretch row}
+    }
 }
 
 set refused {
@@ -113,6 +129,12 @@ set refused {
     logic_no_summary        logic  "expected one line of logic_tb checks, found 0"
     logic_two_summaries     logic  "expected one line of logic_tb checks, found 2"
     logic_unknown_x         logic  "expected one line of unknown_outputs, found 0"
+    datasheet_missing_values   datasheet "cannot read */values.csv"
+    datasheet_unparsed_line    datasheet "unparsed line 'settling,tt,1.00'"
+    datasheet_not_number       datasheet "value '1.0O' of settling is not a number"
+    datasheet_bad_header       datasheet "unexpected header 'row,value,unit'"
+    datasheet_missing_figure   datasheet "row ascolgate:spec:settling is neither met nor pending"
+    datasheet_no_limit         datasheet "row ascolgate:settling has no limit"
 }
 
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
