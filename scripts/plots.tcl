@@ -1,13 +1,24 @@
 # Datasheet plots from a sign-off run
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
 set spec build/signoff/ascolgate/spec
+set values $spec/values.csv
 
 proc fail {message} {
     puts stderr "plots: ERROR $message"
     exit 1
 }
+
+# Print the worst corners from a folder's values.csv alone with --worst
+set check 0
+if {[llength $argv] > 0} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--worst"} {
+        fail "usage: tclsh scripts/plots.tcl ?--worst FOLDER?"
+    }
+    set check 1
+    set values [file join [file normalize [lindex $argv 1]] values.csv]
+}
+cd $root
 
 proc read_text {path} {
     if {![file readable $path]} {
@@ -36,23 +47,38 @@ proc gnuplot {script} {
 
 # Corner of a row's worst figure, from values.csv
 proc worst_corner {row sense} {
-    global spec
+    global values
     set worst ""
-    foreach line [lrange [split [string trim [read_text $spec/values.csv]] "\n"] 1 end] {
+    foreach line [lrange [split [string trim [read_text $values]] "\n"] 1 end] {
         set fields [split $line ,]
+        if {[llength $fields] < 5} {
+            fail "$values: unparsed line '$line'"
+        }
         if {[lindex $fields 0] ne $row} {
             continue
         }
         set value [lindex $fields end-2]
+        if {![string is double -strict $value]} {
+            fail "$values: value '$value' of $row is not a number"
+        }
         if {$worst eq "" || ($sense eq "max" && $value > $worst)} {
             set worst $value
             set corner [lindex [split [string trim [lindex $fields 1] {"}] " "] 0]
         }
     }
     if {$worst eq ""} {
-        fail "no figure of $row in $spec/values.csv"
+        fail "no figure of $row in $values"
     }
     return $corner
+}
+
+# Stop at the corners with --worst
+if {$check} {
+    set linearity [worst_corner linearity max]
+    set noise [worst_corner noise max]
+    puts "linearity_corner = $linearity"
+    puts "noise_corner = $noise"
+    exit 0
 }
 
 set style "set terminal pngcairo size 640,400 font 'sans,10'\nset grid\n"

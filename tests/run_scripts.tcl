@@ -85,6 +85,12 @@ set known {
         stability_worst 75.4 stability_at {ff_hot cload=10p} stability_status met
         noise_300uv_worst 401 noise_300uv_at ff_hot noise_300uv_status {missed, stretch row}
     }
+    plots_worst_first plots {
+        linearity_corner ss_hot noise_corner ff_hot
+    }
+    plots_worst_last plots {
+        linearity_corner tt noise_corner ss_cold
+    }
 }
 
 set refused {
@@ -135,6 +141,10 @@ set refused {
     datasheet_bad_header       datasheet "unexpected header 'row,value,unit'"
     datasheet_missing_figure   datasheet "row ascolgate:spec:settling is neither met nor pending"
     datasheet_no_limit         datasheet "row ascolgate:settling has no limit"
+    plots_missing_values    plots  "cannot read */values.csv"
+    plots_unparsed_line     plots  "unparsed line 'linearity,tt'"
+    plots_not_number        plots  "value '0.04l0' of linearity is not a number"
+    plots_missing_row       plots  "no figure of noise in"
 }
 
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
