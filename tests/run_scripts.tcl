@@ -188,7 +188,7 @@ proc run_script {script folder {through_environment 0}} {
     return [list $status $output $errors]
 }
 
-# Figures printed as NAME = VALUE, and the names printed more than once
+# Figures printed as NAME = VALUE, each with every value printed under it
 proc figures {output} {
     set found {}
     foreach line [split $output "\n"] {
@@ -199,6 +199,7 @@ proc figures {output} {
     return $found
 }
 
+# Names printed more than once
 proc repeated {found} {
     set names {}
     dict for {name values} $found {
@@ -229,6 +230,11 @@ proc late_figures {script found} {
     return $names
 }
 
+# Error text, and the last output line, where some scripts print their refusal
+proc failure_text {output errors} {
+    return [string trim "[string trim $errors]\n[lindex [split [string trim $output] \n] end]"]
+}
+
 set passed 0
 set failed 0
 
@@ -248,7 +254,7 @@ foreach {name script expected} $known {
     lassign [run_script $script [file join $cases $name]] status output errors
     set problems {}
     if {$status != 0} {
-        lappend problems "exit status $status: [string trim $errors]"
+        lappend problems "exit status $status: [failure_text $output $errors]"
     } else {
         set found [figures $output]
         foreach figure [repeated $found] {
@@ -288,10 +294,9 @@ foreach {name script reason} $refused {
     if {$status == 0} {
         lappend problems "exit status 0"
     }
-    # Some scripts print their refusal as the last line of their output
-    set failure "[string trim $errors]\n[lindex [split [string trim $output] \n] end]"
+    set failure [failure_text $output $errors]
     if {![string match "*$reason*" $failure]} {
-        lappend problems "no '$reason' in: [string trim $failure]"
+        lappend problems "no '$reason' in: $failure"
     }
     set late [late_figures $script [figures $output]]
     if {[llength $late] > 0} {
