@@ -3,8 +3,18 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-# Each case: name, script, and either the figures expected within 2 %
-# or the text that the refusal must contain
+# How each script is pointed at a case folder, and the settings it needs
+set modes {
+    settle {} glitch {} inl {}
+    model --from flow --from logic --from datasheet --check plots --worst
+}
+set settings {model {SIGNOFF_VDD 1.8}}
+
+# Figures that a script prints before a later step can fail
+set early {model {param_* follower_gain hold_gain} logic {failures}}
+
+# Each case: name, script, and either the figures expected (numbers within
+# 2 %, words exactly) or the pattern that the refusal must contain
 set known {
     settle_worst_up_busr settle {
         error_up_busr_mv 1.2 error_up_buss_mv 0.6 error_down_busr_mv 0.9
@@ -37,6 +47,50 @@ set known {
     inl_worst_first inl {
         residual_00_mv -0.896 residual_05_mv 0.468 residual_15_mv 0.196 inl_pct 0.1792
     }
+    model_worst_first model {
+        param_vdd 1.8 param_tint 3e-5 param_ctia_reset 0.75 param_sf_gain 0.855
+        param_pedestal_r -0.004 param_offset_sigma 2.58199e-3 param_noise 3.8e-4
+        param_i_colsrc 2e-6 param_t_clamp 5e-6 hold_gain 0.95
+        agree_mv 3.0 line_power_mw 4.45 read_energy_pj 890 window_fpn_mv 2.7
+    }
+    model_worst_last model {
+        param_offset_sigma 2.58199e-3 param_sf_gain 0.855 agree_mv 3.5
+    }
+    flow_antenna_pins flow {
+        route_violations 2 antenna_violations 3
+        setup_slack_slow_ns 12.5 hold_slack_slow_ns 0.31
+        setup_slack_fast_ns 40.2 hold_slack_fast_ns -0.05
+    }
+    flow_antenna_nets flow {
+        route_violations 0 antenna_violations 4
+        setup_slack_slow_ns -1.5 hold_slack_slow_ns 0.52
+        setup_slack_fast_ns 45.0 hold_slack_fast_ns 0.12
+    }
+    logic_counts logic {
+        failures 3 unknown_outputs 7
+    }
+    datasheet_worst_first datasheet {
+        settling_worst 3.87 settling_at ss_hot
+        settling_status {open: the pair settles late at the slow corners}
+        plate_floor_worst -0.076 plate_floor_at ff_hot plate_floor_status met
+        stability_worst 75.4 stability_at {ff_hot cload=10p} stability_status met
+        offset_worst 2.15 offset_at {tt, sigma of 30 samples} offset_status met
+        noise_300uv_worst 401 noise_300uv_at ff_hot noise_300uv_status {missed, stretch row}
+        model_agreement_status {open: the model bench has not been run}
+    }
+    datasheet_worst_last datasheet {
+        settling_worst 3.87 settling_at ss_hot
+        settling_status {open: the pair settles late at the slow corners}
+        plate_floor_worst -0.076 plate_floor_at ff_hot plate_floor_status met
+        stability_worst 75.4 stability_at {ff_hot cload=10p} stability_status met
+        noise_300uv_worst 401 noise_300uv_at ff_hot noise_300uv_status {missed, stretch row}
+    }
+    plots_worst_first plots {
+        linearity_corner ss_hot noise_corner ff_hot
+    }
+    plots_worst_last plots {
+        linearity_corner tt noise_corner ss_cold
+    }
 }
 
 set refused {
@@ -60,17 +114,55 @@ set refused {
     inl_missing_file        inl    "cannot read"
     inl_unparsed_line       inl    "cannot parse"
     inl_missing_column      inl    "no column vout"
+    model_missing_log       model  "cannot read */offset_7.log"
+    model_missing_figure    model  "pixel.sp printed no i_colsrc"
+    model_not_number        model  "pair.sp gave tau as '1,2E-08', which is not a number"
+    model_nan_offset        model  "offset_3.sp gave offset as 'nan'"
+    model_timestep          model  "pair.sp: doAnalyses: TRAN:  Timestep too small"
+    model_same_offsets      model  "mismatch did not act"
+    model_reference_short   model  "reference.sp printed no diff_l3_mv"
+    model_short_figure      model  "the model at l2 did not print window_fpn_mv exactly once"
+    model_error_printed     model  "the model at h3 printed 'model: ERROR bus line"
+    model_missing_run       model  "cannot read */model_l3.log"
+    flow_missing_report     flow   "missing report */6_corner_slack.rpt"
+    flow_count_mismatch     flow   "router report has 2 violations, its metric 3"
+    flow_missing_metric     flow   "no detailedroute__antenna__violating__nets in the metrics"
+    flow_metric_not_number  flow   "detailedroute__antenna__violating__pins in the metrics is '3e+'"
+    flow_slack_missing      flow   "no setup slack for corner slow"
+    flow_slack_nan          flow   "hold slack for corner fast is 'nan'"
+    flow_slack_garbled      flow   "hold slack for corner slow is '0.31.0'"
+    logic_missing_log       logic  "cannot read */seqr_reset_tb.log"
+    logic_no_summary        logic  "expected one line of logic_tb checks, found 0"
+    logic_two_summaries     logic  "expected one line of logic_tb checks, found 2"
+    logic_unknown_x         logic  "expected one line of unknown_outputs, found 0"
+    datasheet_missing_values   datasheet "cannot read */values.csv"
+    datasheet_unparsed_line    datasheet "unparsed line 'settling,tt,1.00'"
+    datasheet_not_number       datasheet "value '1.0O' of settling is not a number"
+    datasheet_bad_header       datasheet "unexpected header 'row,value,unit'"
+    datasheet_missing_figure   datasheet "row ascolgate:spec:settling is neither met nor pending"
+    datasheet_no_limit         datasheet "row ascolgate:settling has no limit"
+    plots_missing_values    plots  "cannot read */values.csv"
+    plots_unparsed_line     plots  "unparsed line 'linearity,tt'"
+    plots_not_number        plots  "value '0.04l0' of linearity is not a number"
+    plots_missing_row       plots  "no figure of noise in"
 }
 
 # Run a script on a case folder, by argument or through SIGNOFF_DIR as
 # signoff does. Returns exit status, output and error text.
 proc run_script {script folder {through_environment 0}} {
-    global root
+    global root modes settings
     set command [list [info nameofexecutable] [file join $root scripts $script.tcl]]
     if {$through_environment} {
         set ::env(SIGNOFF_DIR) $folder
     } else {
-        lappend command $folder
+        lappend command {*}[dict get $modes $script] $folder
+    }
+    set names {}
+    if {[dict exists $settings $script]} {
+        dict for {name value} [dict get $settings $script] {
+            set ::env($name) $value
+            lappend names $name
+        }
     }
     set status 0
     set output ""
@@ -80,7 +172,7 @@ proc run_script {script folder {through_environment 0}} {
         set output [exec {*}$command 2> $error_file]
     } trap CHILDSTATUS {message options} {
         set status [lindex [dict get $options -errorcode] 2]
-        set output $message
+        regsub {\n?child process exited abnormally$} $message "" output
     } on error {message} {
         set status -1
     }
@@ -90,18 +182,57 @@ proc run_script {script folder {through_environment 0}} {
         close $channel
         file delete $error_file
     }
-    unset -nocomplain ::env(SIGNOFF_DIR)
+    foreach name [list SIGNOFF_DIR {*}$names] {
+        unset -nocomplain ::env($name)
+    }
     return [list $status $output $errors]
 }
 
+# Figures printed as NAME = VALUE, each with every value printed under it
 proc figures {output} {
     set found {}
     foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set found $name $value
+        if {[regexp {^(\w+) = (.+)$} $line -> name value]} {
+            dict lappend found $name $value
         }
     }
     return $found
+}
+
+# Names printed more than once
+proc repeated {found} {
+    set names {}
+    dict for {name values} $found {
+        if {[llength $values] > 1} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Figures that a refusal must not print: all but those printed before a later step
+proc late_figures {script found} {
+    global early
+    set names {}
+    foreach name [dict keys $found] {
+        set allowed 0
+        if {[dict exists $early $script]} {
+            foreach pattern [dict get $early $script] {
+                if {[string match $pattern $name]} {
+                    set allowed 1
+                }
+            }
+        }
+        if {!$allowed} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Error text, and the last output line, where some scripts print their refusal
+proc failure_text {output errors} {
+    return [string trim "[string trim $errors]\n[lindex [split [string trim $output] \n] end]"]
 }
 
 set passed 0
@@ -123,14 +254,25 @@ foreach {name script expected} $known {
     lassign [run_script $script [file join $cases $name]] status output errors
     set problems {}
     if {$status != 0} {
-        lappend problems "exit status $status: [string trim $errors]"
+        lappend problems "exit status $status: [failure_text $output $errors]"
     } else {
         set found [figures $output]
+        foreach figure [repeated $found] {
+            lappend problems "$figure printed more than once"
+        }
         dict for {figure value} $expected {
             if {![dict exists $found $figure]} {
                 lappend problems "no $figure"
-            } elseif {abs([dict get $found $figure] - $value) > 0.02 * abs($value)} {
-                lappend problems "$figure = [dict get $found $figure], expected $value"
+                continue
+            }
+            set got [lindex [dict get $found $figure] end]
+            if {[string is double -strict $value]} {
+                set wrong [expr {![string is double -strict $got] || abs($got - $value) > 0.02 * abs($value)}]
+            } else {
+                set wrong [expr {$got ne $value}]
+            }
+            if {$wrong} {
+                lappend problems "$figure = $got, expected $value"
             }
         }
     }
@@ -152,11 +294,13 @@ foreach {name script reason} $refused {
     if {$status == 0} {
         lappend problems "exit status 0"
     }
-    if {[string first $reason $errors] < 0} {
-        lappend problems "no '$reason' in: [string trim $errors]"
+    set failure [failure_text $output $errors]
+    if {![string match "*$reason*" $failure]} {
+        lappend problems "no '$reason' in: $failure"
     }
-    if {[dict size [figures $output]] > 0} {
-        lappend problems "printed a figure"
+    set late [late_figures $script [figures $output]]
+    if {[llength $late] > 0} {
+        lappend problems "printed [join $late {, }]"
     }
     report $name $problems
 }
