@@ -74,7 +74,9 @@ gives the same figures as the table above.
 ## Using it
 
 You need the machine's tools: ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT`, and
+Verilog, Tcl 8.6, GNU make, Magic, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT`, gnuplot for the plots only, and
 `signoff`, the sign-off command that judges every row of the specification.
 The project writes no checks of its own for what `signoff` judges. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -92,7 +94,10 @@ that every failing item is listed in `signoff/pending`.
 | `make drc`, `make lvs` | `signoff run signoff/colbuf.toml` with its DRC or LVS check alone |
 | `make pex` | extracts the drawn pair and runs the settling bench on it at tt and ss_hot |
 | `make layout-png` | redraws `doc/colbuf_layout.png` with KLayout |
-| `make build` | compiles the sequencer for d_cosim |
+| `make build` | compiles the sequencer for d_cosim and the channel model's testbench |
+| `make model` | the model bench at typical: block runs measure the model's parameters, the model runs in Icarus against a transistor reference, and prints the agreement, the line power and the window fixed-pattern noise |
+| `make model-inl256`, `make model-line640` | records with the model: a 256-level linearity sweep and a 640-column line (see `doc/records.rst`) |
+| `make datasheet RUN="..."`, `make plots` | write `doc/datasheet.rst` and its plots from the last full `make signoff`, naming that run |
 | `make seqr-test`, `make seqr-reset` | the sequencer test, and its reset test, which counts unknown outputs from time 0 through a scan |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz, slow and fast corners, in `build/flow/` (about 5 minutes on 2 cores) |
 
@@ -106,22 +111,18 @@ that every failing item is listed in `signoff/pending`.
 | `layout/` | the Magic script that draws `colbuf` and the KLayout script for its picture |
 | `benches/` | plain ngspice decks, one a bench |
 | `rtl/` | the sequencer `seqr` and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model of the channel and a 64-column bank, its testbenches, and the block decks of the model bench |
 | `flow/` | the OpenROAD flow's configuration and constraints for `seqr` |
-| `scripts/` | the settling, glitch and INL measurements, run after their decks, and the script that runs the sequencer's flow and reads its reports |
+| `scripts/` | the settling, glitch and INL measurements, run after their decks, the model, logic and flow benches, and the datasheet and plot generators |
 | `tests/` | the sequencer test and its reset test, the scripts' known-answer tests and their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`ascolgate.toml` of kind models, `colbuf.toml` of kind analog for the drawn pair), the locked limits and the pending list |
-| `doc/` | design review, design failures, buffer runs, records outside CI |
+| `doc/` | datasheet (generated), design review, design failures, buffer runs, records outside CI |
 
 ## Open items
 
 Everything that is not met or not built yet is in `signoff/pending`, which
-`make test` prints before it runs `signoff`. Settling misses at ss_hot and
-ss_cold with the extracted pair, because the nfet that keeps the Miller path
-closed at ff moved the compensation at ss. The planted `seldrv` fault cannot
-be counted as caught until that row is met. The first read after a long idle
-dips the live pair's inverting input below the plan's -0.2 V. The model, the
-logic bench, the datasheet and the model's planted fault are not built yet,
-and the planted logic fault waits for the logic bench that catches it. Outside the rows, the overload run
-and the buffer pair's crossing and mismatch records were not rerun on the
-repaired pair, and the column source is not saturated down to the plan's
-0.06 V.
+`make test` prints before it runs `signoff`. The first read after a long idle
+dips the live pair's inverting input below the plan's -0.2 V. Outside the
+rows, the overload run was not rerun on the repaired pair, the column source
+is not saturated down to the plan's 0.06 V, and the chain's ratio misses 3 %
+in one of ten mismatch samples.
