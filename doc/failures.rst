@@ -342,3 +342,14 @@ width, which at the shorter finger pitch of 0.79 um joined each device's gate
 pad to the pad of the dummy beside it, and the dummies sit on the common
 source. The pads now take the finger pitch less the metal1 spacing, and LVS
 and DRC pass.
+
+Planted logic fault not counted
+-------------------------------
+
+The first CI run with the logic bench (commit ``611a608``) ended in
+``SIGNOFF FAIL``: under the planted sequencer slip, the reset test stopped
+with an error because its scan covered three columns instead of four, so the
+logic bench gave no figure and the fault could not be counted as caught. The
+reset test now judges only unknown outputs and stops only when no column
+takes the bus. Under the slip the logic bench then prints 12 failures and no
+unknown outputs.
