@@ -11,6 +11,7 @@ JOBS ?= 8
 	layout drc lvs pex layout-png model model-inl256 model-line640
 
 MODEL_SOURCES := model/model_params.sv model/channel_model.sv model/bank_model.sv
+MODEL_HEADERS := model/bank_harness.svh model/column_scan.svh
 
 build: $(BUILD)/rtl/seqr_cosim.vvp model-build
 
@@ -22,9 +23,9 @@ $(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv rtl/seqr.sv
 	$(IVERILOG) -s seqr_cosim -o $@ $^
 
 # Compile the channel model and its testbench
-$(BUILD)/model/model_tb.vvp: $(MODEL_SOURCES) model/model_tb.sv
+$(BUILD)/model/model_tb.vvp: $(MODEL_SOURCES) model/model_tb.sv $(MODEL_HEADERS)
 	mkdir -p $(@D)
-	$(IVERILOG) -s model_tb -o $@ $^
+	$(IVERILOG) -I model -s model_tb -o $@ $(filter %.sv,$^)
 
 # Run the own tests, then sign off every configuration
 test: check signoff
@@ -62,9 +63,9 @@ model: build layout
 MODEL_PARAMS ?= $(BUILD)/signoff/model/spec/model/tt/model_params.txt
 MODEL_RECORDS := $(BUILD)/model/inl256_tb.vvp $(BUILD)/model/line640_tb.vvp
 
-$(MODEL_RECORDS): $(BUILD)/model/%_tb.vvp: $(MODEL_SOURCES) model/%_tb.sv
+$(MODEL_RECORDS): $(BUILD)/model/%_tb.vvp: $(MODEL_SOURCES) model/%_tb.sv $(MODEL_HEADERS)
 	mkdir -p $(@D)
-	$(IVERILOG) -s $*_tb -o $@ $^
+	$(IVERILOG) -I model -s $*_tb -o $@ $(filter %.sv,$^)
 
 # Sweep 256 photocurrent levels at both gains
 model-inl256: $(BUILD)/model/inl256_tb.vvp

@@ -5,83 +5,17 @@
 module inl256_tb;
     import model_params::*;
 
-    localparam real NS = 1.0e-9;
-    localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
+    logic [63:0] pre_sel = '0;
+    logic [63:0] out_sel = '0;
+
+    `include "bank_harness.svh"
+    `include "column_scan.svh"
+
     localparam int  LEVELS = 256;
     localparam real FULL_SCALE_HIGH = 0.5 * 50.0e-15 / 30.0e-6;
     localparam real FULL_SCALE_LOW = 5.0 * FULL_SCALE_HIGH;
 
-    logic        clk = 1'b0;
-    logic        gain_high = 1'b1;
-    logic        ctia_rst = 1'b1;
-    logic        shr = 1'b1;
-    logic        shs = 1'b0;
-    logic [63:0] pre_sel = '0;
-    logic [63:0] out_sel = '0;
-    real         iph [64];
-    real         bus_r;
-    real         bus_s;
-    real         sample_r;
-    real         sample_s;
-    real         pair_current;
-    int          early_selects;
-
-    real   diff [64];
-    real   settled [64];
     string gain_name [2] = '{"high", "low"};
-
-    bank_model bank (
-        .iph(iph),
-        .gain_high(gain_high),
-        .ctia_rst(ctia_rst),
-        .shr(shr),
-        .shs(shs),
-        .pre_sel(pre_sel),
-        .out_sel(out_sel),
-        .noise_on(1'b0),
-        .sample(clk),
-        .bus_r(bus_r),
-        .bus_s(bus_s),
-        .sample_r(sample_r),
-        .sample_s(sample_s),
-        .pair_current(pair_current),
-        .early_selects(early_selects)
-    );
-
-    always #(HALF_CLOCK / 2.0) clk = ~clk;
-
-    function automatic logic [63:0] column_bit(input int column);
-        return (column >= 0 && column < 64) ? (64'd1 << column) : 64'd0;
-    endfunction
-
-    // Sample one line with the timing of the model testbench
-    task automatic sample_line();
-        real signal_window;
-        signal_window = (tint > 16.0e-6) ? 8.0e-6 : tint / 2.0;
-        ctia_rst = 1'b1;
-        shr = 1'b1;
-        shs = 1'b0;
-        #2000.0 ctia_rst = 1'b0;
-        #3000.0 shr = 1'b0;
-        #((tint - signal_window) / NS) shs = 1'b1;
-        #(signal_window / NS) shs = 1'b0;
-    endtask
-
-    // Scan columns and keep both the bus sample and the settled level
-    task automatic scan(input int first, input int count);
-        @(posedge clk);
-        pre_sel <= column_bit(first);
-        for (int i = 0; i <= count; i++) begin
-            @(posedge clk);
-            out_sel <= (i < count) ? column_bit(first + i) : 64'd0;
-            pre_sel <= (i < count) ? (column_bit(first + i) | ((i + 1 < count) ? column_bit(first + i + 1) : 64'd0)) : 64'd0;
-            #1;
-            if (i > 0)
-                diff[first + i - 1] = sample_s - sample_r;
-            if (i < count)
-                settled[first + i] = bank.target_s[first + i] - bank.target_r[first + i];
-        end
-    endtask
 
     initial begin
         string path;

@@ -5,25 +5,14 @@
 module line640_tb;
     import model_params::*;
 
-    localparam real NS = 1.0e-9;
-    localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
+    logic [63:0] pre_sel = '0;
+    logic [63:0] out_sel = '0;
+
+    `include "bank_harness.svh"
+
     localparam real FULL_SCALE = 0.5 * 50.0e-15 / 30.0e-6;
     localparam real BUS_LIMIT = 2.0e-3;
     localparam int  OTHER_COLUMNS = LINE_COLUMNS - BANK_COLUMNS;
-
-    logic        clk = 1'b0;
-    logic        ctia_rst = 1'b1;
-    logic        shr = 1'b1;
-    logic        shs = 1'b0;
-    logic [63:0] pre_sel = '0;
-    logic [63:0] out_sel = '0;
-    real         iph [64];
-    real         bus_r;
-    real         bus_s;
-    real         sample_r;
-    real         sample_s;
-    real         pair_current;
-    int          early_selects;
 
     // One read of the line
     real settled_r [LINE_COLUMNS];
@@ -35,53 +24,9 @@ module line640_tb;
     real scan_time;
     int  awake_sum;
 
-    bank_model bank (
-        .iph(iph),
-        .gain_high(1'b1),
-        .ctia_rst(ctia_rst),
-        .shr(shr),
-        .shs(shs),
-        .pre_sel(pre_sel),
-        .out_sel(out_sel),
-        .noise_on(1'b0),
-        .sample(clk),
-        .bus_r(bus_r),
-        .bus_s(bus_s),
-        .sample_r(sample_r),
-        .sample_s(sample_s),
-        .pair_current(pair_current),
-        .early_selects(early_selects)
-    );
-
-    always #(HALF_CLOCK / 2.0) clk = ~clk;
-
-    function automatic logic [63:0] column_bit(input int column);
-        return (column >= 0 && column < LINE_COLUMNS) ? (64'd1 << (column % BANK_COLUMNS)) : 64'd0;
-    endfunction
-
-    function automatic int ones(input logic [63:0] value);
-        int count = 0;
-        for (int i = 0; i < 64; i++)
-            count += value[i];
-        return count;
-    endfunction
-
     function automatic int bank_seed(input int index);
         return index + 1;
     endfunction
-
-    // Sample one line with the timing of the model testbench
-    task automatic sample_line();
-        real signal_window;
-        signal_window = (tint > 16.0e-6) ? 8.0e-6 : tint / 2.0;
-        ctia_rst = 1'b1;
-        shr = 1'b1;
-        shs = 1'b0;
-        #2000.0 ctia_rst = 1'b0;
-        #3000.0 shr = 1'b0;
-        #((tint - signal_window) / NS) shs = 1'b1;
-        #(signal_window / NS) shs = 1'b0;
-    endtask
 
     // Scan the 640 columns at one a half-clock. The bank model stands in for
     // each bank in turn and draws that bank's offsets as its first column

@@ -5,93 +5,13 @@
 module model_tb;
     import model_params::*;
 
-    localparam real NS = 1.0e-9;
-    localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
-    localparam int  NOISE_READS = 100;
-
-    logic        clk = 1'b0;
-    logic        gain_high = 1'b1;
-    logic        ctia_rst = 1'b1;
-    logic        shr = 1'b1;
-    logic        shs = 1'b0;
-    logic        noise_on = 1'b0;
     logic [63:0] pre_sel = '0;
     logic [63:0] out_sel = '0;
-    real         iph [64];
-    real         bus_r;
-    real         bus_s;
-    real         sample_r;
-    real         sample_s;
-    real         pair_current;
-    int          early_selects;
 
-    real diff [64];
-    real awake_sum;
-    int  awake_edges;
+    `include "bank_harness.svh"
+    `include "column_scan.svh"
 
-    bank_model bank (
-        .iph(iph),
-        .gain_high(gain_high),
-        .ctia_rst(ctia_rst),
-        .shr(shr),
-        .shs(shs),
-        .pre_sel(pre_sel),
-        .out_sel(out_sel),
-        .noise_on(noise_on),
-        .sample(clk),
-        .bus_r(bus_r),
-        .bus_s(bus_s),
-        .sample_r(sample_r),
-        .sample_s(sample_s),
-        .pair_current(pair_current),
-        .early_selects(early_selects)
-    );
-
-    // Sequencer clock, one cycle per half column clock
-    always #(HALF_CLOCK / 2.0) clk = ~clk;
-
-    function automatic logic [63:0] column_bit(input int column);
-        return (column >= 0 && column < 64) ? (64'd1 << column) : 64'd0;
-    endfunction
-
-    function automatic int ones(input logic [63:0] value);
-        int count = 0;
-        for (int i = 0; i < 64; i++)
-            count += value[i];
-        return count;
-    endfunction
-
-    // Sample one line: the CTIA reset with shr closed, the reset sample
-    // 3 us after release, the signal sample tint later
-    task automatic sample_line();
-        real signal_window;
-        signal_window = (tint > 16.0e-6) ? 8.0e-6 : tint / 2.0;
-        ctia_rst = 1'b1;
-        shr = 1'b1;
-        shs = 1'b0;
-        #2000.0 ctia_rst = 1'b0;
-        #3000.0 shr = 1'b0;
-        #((tint - signal_window) / NS) shs = 1'b1;
-        #(signal_window / NS) shs = 1'b0;
-    endtask
-
-    // Scan columns as the sequencer does and keep each sampled difference
-    task automatic scan(input int first, input int count);
-        @(posedge clk);
-        pre_sel <= column_bit(first);
-        for (int i = 0; i <= count; i++) begin
-            @(posedge clk);
-            out_sel <= (i < count) ? column_bit(first + i) : 64'd0;
-            pre_sel <= (i < count) ? (column_bit(first + i) | ((i + 1 < count) ? column_bit(first + i + 1) : 64'd0)) : 64'd0;
-            #1;
-            if (i > 0)
-                diff[first + i - 1] = sample_s - sample_r;
-            if (i < count) begin
-                awake_sum += ones(pre_sel);
-                awake_edges++;
-            end
-        end
-    endtask
+    localparam int NOISE_READS = 100;
 
     initial begin
         string path;
@@ -101,7 +21,7 @@ module model_tb;
         real   mean;
         real   spread;
         real   window_sigma;
-        real   settled;
+        real   settled_diff;
         real   reads [$];
         real   current;
 
@@ -154,9 +74,9 @@ module model_tb;
         sample_line();
         scan(63, 1);
         scan(0, 1);
-        settled = diff[0];
+        settled_diff = diff[0];
         $display("model: column 0 without offset reads %.3f mV after a dark column (bus_r %.4f V, bus_s %.4f V)",
-                 settled * 1.0e3, sample_r, sample_s);
+                 settled_diff * 1.0e3, sample_r, sample_s);
 
         // Repeat the read with the sampled noise on
         noise_on = 1'b1;
@@ -192,7 +112,7 @@ module model_tb;
         $display("model: CTIAs of a %0d-pixel row, apart: %.3f mW", LINE_COLUMNS, LINE_COLUMNS * i_ctia * vdd * 1.0e3);
 
         // Print the figures
-        $display("settled_diff_mv = %.4f", settled * 1.0e3);
+        $display("settled_diff_mv = %.4f", settled_diff * 1.0e3);
         $display("line_power_mw = %.4f", current * vdd * 1.0e3);
         $display("read_energy_pj = %.2f", current * vdd * line_time() / LINE_COLUMNS * 1.0e12);
         $display("window_fpn_mv = %.4f", window_sigma * 1.0e3);
