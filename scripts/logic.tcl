@@ -100,7 +100,7 @@ if {$from eq ""} {
     require_files [list {*}$sources $params]
     puts "logic: compiling [join $sources { }]"
     set image [file join $work logic_tb.vvp]
-    puts -nonewline [run iverilog iverilog -g2012 -Wall -s logic_tb -o $image {*}$sources]
+    puts -nonewline [run iverilog iverilog -g2012 -Wall -I model -s logic_tb -o $image {*}$sources]
     puts "logic: running logic_tb with $params"
     set output [run logic_tb vvp -n $image +params=$params]
     save_output logic_tb $output

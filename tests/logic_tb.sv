@@ -5,33 +5,21 @@
 module logic_tb;
     import model_params::*;
 
-    localparam real NS = 1.0e-9;
-    localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
-    localparam real RESET_DELAY = 3000.0;
+    logic [63:0] out_sel;
+    logic [63:0] pre_sel;
+
+    `include "bank_harness.svh"
+
     localparam real TOLERANCE = 1.0e-3;
     localparam int  REACH = 3;
 
-    logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic [5:0]  cfg_start = 6'd0;
     logic [6:0]  cfg_width = 7'd1;
     logic        cfg_load = 1'b0;
     logic        line_start = 1'b0;
-    logic [63:0] out_sel;
-    logic [63:0] pre_sel;
     logic        line_done;
     logic        clipped;
-
-    logic        ctia_rst = 1'b1;
-    logic        shr = 1'b1;
-    logic        shs = 1'b0;
-    real         iph [64];
-    real         bus_r;
-    real         bus_s;
-    real         sample_r;
-    real         sample_s;
-    real         pair_current;
-    int          early_selects;
 
     seqr sequencer (
         .clk(clk),
@@ -46,43 +34,11 @@ module logic_tb;
         .clipped(clipped)
     );
 
-    bank_model bank (
-        .iph(iph),
-        .gain_high(1'b1),
-        .ctia_rst(ctia_rst),
-        .shr(shr),
-        .shs(shs),
-        .pre_sel(pre_sel),
-        .out_sel(out_sel),
-        .noise_on(1'b0),
-        .sample(clk),
-        .bus_r(bus_r),
-        .bus_s(bus_s),
-        .sample_r(sample_r),
-        .sample_s(sample_s),
-        .pair_current(pair_current),
-        .early_selects(early_selects)
-    );
-
-    // Sequencer clock, one cycle per half column clock
-    always #(HALF_CLOCK / 2.0) clk = ~clk;
-
     int  checks = 0;
     int  failures = 0;
     real worst_error = 0.0;
     real expect_r [64];
     real expect_diff [64];
-
-    function automatic logic [63:0] column_bit(input int column);
-        return (column >= 0 && column < 64) ? (64'd1 << column) : 64'd0;
-    endfunction
-
-    function automatic int ones(input logic [63:0] value);
-        int count = 0;
-        for (int i = 0; i < 64; i++)
-            count += value[i];
-        return count;
-    endfunction
 
     function automatic real magnitude(input real value);
         return (value < 0.0) ? -value : value;
@@ -116,18 +72,6 @@ module logic_tb;
             expect_diff[k] = per_charge * iph[k] * tint + pedestal_s - pedestal_r + bank.offset[k];
             expect_r[k] = sf_reset + per_charge * iph[k] * RESET_DELAY * NS + pedestal_r - bank.offset[k] / 2.0;
         end
-    endtask
-
-    // Sample one line: the CTIA reset with shr closed, the reset sample
-    // 3 us after release, the signal sample tint later
-    task automatic sample_line();
-        ctia_rst = 1'b1;
-        shr = 1'b1;
-        shs = 1'b0;
-        #2000.0 ctia_rst = 1'b0;
-        #RESET_DELAY shr = 1'b0;
-        #(tint / NS - 8000.0) shs = 1'b1;
-        #8000.0 shs = 1'b0;
     endtask
 
     task automatic load_window(input int start, input int width);
