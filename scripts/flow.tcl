@@ -2,22 +2,11 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-proc fail {message} {
-    puts "flow: $message"
-    exit 1
-}
+source [file join $root scripts common.tcl]
+set_messages flow
 
 # Run the flow, or read the reports of an earlier run with --from
-set from ""
-if {[llength $argv] > 0} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ne "--from"} {
-        fail "usage: tclsh scripts/flow.tcl ?--from WORK_FOLDER?"
-    }
-    set from [file normalize [lindex $argv 1]]
-    if {![file isdirectory $from]} {
-        fail "work folder $from does not exist"
-    }
-}
+set from [option_folder --from "tclsh scripts/flow.tcl ?--from WORK_FOLDER?" "work folder"]
 cd $root
 
 if {$from eq ""} {
@@ -38,8 +27,7 @@ if {$from eq ""} {
     # Run the stock stages one at a time
     set started [clock seconds]
     foreach stage {synth floorplan place cts route finish} {
-        puts "flow: $stage"
-        flush stdout
+        note $stage
         set stage_start [clock seconds]
         set status [catch {
             exec make -C $work -f [file join $flow_home Makefile] \
@@ -49,12 +37,12 @@ if {$from eq ""} {
             puts [exec tail -n 20 $log]
             fail "$stage failed, log in $log"
         }
-        puts "flow: $stage done in [expr {[clock seconds] - $stage_start}] s"
+        note "$stage done in [expr {[clock seconds] - $stage_start}] s"
     }
-    puts "flow: all stages done in [expr {[clock seconds] - $started}] s"
+    note "all stages done in [expr {[clock seconds] - $started}] s"
 } else {
     set work $from
-    puts "flow: reports of an earlier run in $work"
+    note "reports of an earlier run in $work"
 }
 
 set reports [file join $work reports sky130hd seqr base]
@@ -64,10 +52,7 @@ proc read_report {path} {
     if {![file exists $path]} {
         fail "missing report $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text $path]
 }
 
 # Take the last value of a metric, which is the one after every repair
@@ -120,7 +105,7 @@ set cells [metric $final_metrics finish__design__instance__count__stdcell]
 set taps [metric $final_metrics finish__design__instance__count__class:tap_cell]
 set area [metric $final_metrics finish__design__instance__area__stdcell]
 set die [metric $final_metrics finish__design__die__area]
-puts "flow: [expr {$cells - $taps}] cells and $taps taps, $area um2 of cells on a $die um2 die"
+note "[expr {$cells - $taps}] cells and $taps taps, $area um2 of cells on a $die um2 die"
 
 puts "route_violations = $route_violations"
 puts "antenna_violations = $antenna_violations"

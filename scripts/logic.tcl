@@ -2,22 +2,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc stop {message} {
-    puts "logic: ERROR $message"
-    exit 1
-}
+source [file join $root scripts common.tcl]
+set_messages logic ERROR
 
 # Run the benches, or read their output from an earlier run with --from
-set from ""
-if {[llength $argv] > 0} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ne "--from"} {
-        stop "usage: tclsh scripts/logic.tcl ?--from RUN_FOLDER?"
-    }
-    set from [file normalize [lindex $argv 1]]
-    if {![file isdirectory $from]} {
-        stop "run folder $from does not exist"
-    }
-}
+set from [option_folder --from "tclsh scripts/logic.tcl ?--from RUN_FOLDER?" "run folder"]
 
 cd $root
 if {$from ne ""} {
@@ -40,10 +29,10 @@ proc run {what args} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             puts $output
-            stop "$what exited with status [lindex $code 2]"
+            fail "$what exited with status [lindex $code 2]"
         }
         puts $output
-        stop "$what did not run: [lindex $code 0] [dict get $options -errorinfo]"
+        fail "$what did not run: [lindex $code 0] [dict get $options -errorinfo]"
     }
     return $output
 }
@@ -51,7 +40,7 @@ proc run {what args} {
 proc require_files {files} {
     foreach file $files {
         if {![file readable $file]} {
-            stop "cannot read $file"
+            fail "cannot read $file"
         }
     }
 }
@@ -59,20 +48,15 @@ proc require_files {files} {
 # Keep a testbench's output in the work folder
 proc save_output {name output} {
     global work
-    set channel [open [file join $work $name.log] w]
-    puts -nonewline $channel $output
-    close $channel
+    write_text [file join $work $name.log] $output
 }
 
 # Read back the output of an earlier run
 proc saved_output {name} {
     global work
     set log [file join $work $name.log]
-    require_files [list $log]
-    puts "logic: reading $log"
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
+    set output [read_text $log]
+    note "reading $log"
     return $output
 }
 
@@ -89,7 +73,7 @@ proc relay {output} {
 proc count_from {output pattern what} {
     set matches [regexp -all -line -inline $pattern $output]
     if {[llength $matches] != 2} {
-        stop "expected one line of $what, found [expr {[llength $matches] / 2}]"
+        fail "expected one line of $what, found [expr {[llength $matches] / 2}]"
     }
     return [lindex $matches 1]
 }
@@ -98,10 +82,10 @@ proc count_from {output pattern what} {
 if {$from eq ""} {
     set sources [list rtl/seqr.sv {*}$model tests/logic_tb.sv]
     require_files [list {*}$sources $params]
-    puts "logic: compiling [join $sources { }]"
+    note "compiling [join $sources { }]"
     set image [file join $work logic_tb.vvp]
     puts -nonewline [run iverilog iverilog -g2012 -Wall -I model -s logic_tb -o $image {*}$sources]
-    puts "logic: running logic_tb with $params"
+    note "running logic_tb with $params"
     set output [run logic_tb vvp -n $image +params=$params]
     save_output logic_tb $output
 } else {
@@ -115,10 +99,10 @@ puts "failures = $failures"
 if {$from eq ""} {
     set sources {rtl/seqr.sv tests/seqr_reset_tb.sv}
     require_files $sources
-    puts "logic: compiling [join $sources { }]"
+    note "compiling [join $sources { }]"
     set image [file join $work seqr_reset_tb.vvp]
     puts -nonewline [run iverilog iverilog -g2012 -Wall -o $image {*}$sources]
-    puts "logic: running seqr_reset_tb"
+    note "running seqr_reset_tb"
     set output [run seqr_reset_tb vvp -n $image]
     save_output seqr_reset_tb $output
 } else {

@@ -2,16 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc note {text} {
-    puts "model: $text"
-    flush stdout
-}
-
-proc fail {text} {
-    puts "model: FAILED, $text"
-    flush stdout
-    exit 1
-}
+source [file join $root scripts common.tcl]
+set_messages model FAILED,
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -21,16 +13,7 @@ proc setting {name} {
 }
 
 # Simulate under signoff, or read the logs of an earlier run with --from
-set from ""
-if {[llength $argv] > 0} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ne "--from"} {
-        fail "usage: tclsh scripts/model.tcl ?--from RUN_FOLDER?"
-    }
-    set from [file normalize [lindex $argv 1]]
-    if {![file isdirectory $from]} {
-        fail "run folder $from does not exist"
-    }
-}
+set from [option_folder --from "tclsh scripts/model.tcl ?--from RUN_FOLDER?" "run folder"]
 if {$from eq ""} {
     set folder [setting SIGNOFF_DIR]
     set header [setting SIGNOFF_HEADER]
@@ -54,18 +37,11 @@ proc write_deck {name copy {seed 1}} {
     if {$from ne ""} {
         return [file join $folder $copy.sp]
     }
-    set source [file join $root model decks $name.sp]
-    if {[catch {open $source} channel]} {
-        fail "cannot read $source"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $root model decks $name.sp]]
     set text [string map [list \
         {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist {$ROOT} $root {$SEED} $seed] $text]
     set deck [file join $folder $copy.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $deck $text
     return $deck
 }
 
@@ -79,7 +55,7 @@ proc run_deck {deck} {
         set status [catch {exec ngspice -b $deck >& $log} result]
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set text [read_log $log]
+    set text [read_text $log]
     if {$status} {
         fail "ngspice stopped on [file tail $deck] ($result), see $log"
     }
@@ -93,16 +69,6 @@ proc run_deck {deck} {
     } else {
         note "read [file tail $log]"
     }
-    return $text
-}
-
-proc read_log {log} {
-    if {![file readable $log]} {
-        fail "cannot read $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -221,7 +187,7 @@ foreach {column gain} $columns {
     if {$from eq ""} {
         set status [catch {exec vvp -n $testbench +params=$file +iph=$current +gain=$gain +seed=1 >& $log} result]
     }
-    set text [read_log $log]
+    set text [read_text $log]
     if {$status} {
         fail "the model stopped at $column ($result), see $log"
     }

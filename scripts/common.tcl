@@ -1,0 +1,59 @@
+# Script messages and file helpers
+
+namespace eval message {
+    variable prefix script
+    variable failure ""
+    variable channel stdout
+}
+
+# Set the prefix of every message, and the word and channel of a refusal
+proc set_messages {prefix {failure ""} {channel stdout}} {
+    set message::prefix $prefix
+    set message::failure $failure
+    set message::channel $channel
+}
+
+proc note {text} {
+    puts "${message::prefix}: $text"
+    flush stdout
+}
+
+# Print a refusal and stop without a figure
+proc fail {text} {
+    puts $message::channel [join [list ${message::prefix}: {*}$message::failure $text]]
+    flush $message::channel
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Take the folder given after an option, or "" without arguments. With a
+# kind, refuse a folder that does not exist.
+proc option_folder {option usage {kind ""}} {
+    global argv
+    if {[llength $argv] == 0} {
+        return ""
+    }
+    if {[llength $argv] != 2 || [lindex $argv 0] ne $option} {
+        fail "usage: $usage"
+    }
+    set folder [file normalize [lindex $argv 1]]
+    if {$kind ne "" && ![file isdirectory $folder]} {
+        fail "$kind $folder does not exist"
+    }
+    return $folder
+}
