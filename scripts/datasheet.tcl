@@ -2,20 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "datasheet: ERROR $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root scripts common.tcl]
+set_messages datasheet ERROR stderr
 
 # Name the run that made the figures, or give a folder to check with --check
 set check ""
@@ -209,7 +197,7 @@ if {$check ne ""} {
         if {$at ne ""} {
             append shown " at $at"
         }
-        puts "datasheet: $name, $limit: $shown, $source, $status"
+        note "$name, $limit: $shown, $source, $status"
         if {$at ne ""} {
             puts "${name}_worst = [lindex $shown 0]"
             puts "${name}_at = $at"
@@ -237,7 +225,7 @@ foreach row $rows {
         lappend binding $entry
     }
 }
-puts "datasheet: [llength $binding] binding rows, [llength $stretch] stretch rows"
+note "[llength $binding] binding rows, [llength $stretch] stretch rows"
 
 # Line power terms from the model's typical run
 set model_log build/signoff/ascolgate/spec/model/tt/model_h2.log
@@ -307,7 +295,5 @@ foreach {field value} $fields {
     }
     set out [string map [list $field $value] $out]
 }
-set channel [open doc/datasheet.rst w]
-puts -nonewline $channel $out
-close $channel
-puts "datasheet: wrote doc/datasheet.rst"
+write_text doc/datasheet.rst $out
+note "wrote doc/datasheet.rst"

@@ -2,24 +2,16 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc note {text} {
-    puts "$::record: $text"
-    flush stdout
-}
-
-proc fail {text} {
-    puts "$::record: FAILED, $text"
-    flush stdout
-    exit 1
-}
+source [file join $root scripts common.tcl]
+set_messages model-records FAILED,
 
 set usage "usage: tclsh scripts/model_records.tcl inl256|line640 ?PARAMETER_FILE?"
 set record [lindex $argv 0]
 if {$record ni {inl256 line640} || [llength $argv] > 2} {
-    set record model-records
     fail $usage
 }
 set record model-$record
+set_messages $record FAILED,
 
 # Find the parameter file and the compiled testbench
 set params [file join $root build signoff model spec model tt model_params.txt]
@@ -60,9 +52,7 @@ note "parameters from $params"
 note "running $testbench, log in $log"
 set started [clock milliseconds]
 set status [catch {exec vvp -n $testbench +params=$params >& $log} result]
-set channel [open $log]
-set text [read $channel]
-close $channel
+set text [read_text $log]
 if {$status} {
     puts $text
     fail "the testbench stopped ($result), see $log"

@@ -1,40 +1,18 @@
 # Datasheet plots from a sign-off run
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts common.tcl]
+set_messages plots ERROR stderr
 set spec build/signoff/ascolgate/spec
 set values $spec/values.csv
 
-proc fail {message} {
-    puts stderr "plots: ERROR $message"
-    exit 1
-}
-
 # Print the worst corners from a folder's values.csv alone with --worst
-set check 0
-if {[llength $argv] > 0} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ne "--worst"} {
-        fail "usage: tclsh scripts/plots.tcl ?--worst FOLDER?"
-    }
-    set check 1
-    set values [file join [file normalize [lindex $argv 1]] values.csv]
+set folder [option_folder --worst "tclsh scripts/plots.tcl ?--worst FOLDER?"]
+set check [expr {$folder ne ""}]
+if {$check} {
+    set values [file join $folder values.csv]
 }
 cd $root
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 proc gnuplot {script} {
     if {[auto_execok gnuplot] eq ""} {
@@ -97,7 +75,7 @@ plot '$data' using (\$1*1e9-7000):4 skip 1 with lines lw 2 title 'busr', \
      '' using (\$1*1e9-7000):5 skip 1 with lines lw 2 title 'buss', \
      '' using (\$1*1e9-7000):(\$3/4) skip 1 with lines dt 2 title 'osel / 4'
 "
-puts "plots: wrote doc/settle.png from $data"
+note "wrote doc/settle.png from $data"
 
 # Linearity residuals at the worst corner, both gains
 set corner [worst_corner linearity max]
@@ -131,7 +109,7 @@ set title 'INL at $corner'
 plot 'build/inl_high.dat' using 1:2 with linespoints lw 2 title 'high gain', \
      'build/inl_low.dat' using 1:2 with linespoints lw 2 title 'low gain'
 "
-puts "plots: wrote doc/inl.png from $post"
+note "wrote doc/inl.png from $post"
 
 # Noise terms at the worst corner
 set corner [worst_corner noise max]
@@ -155,4 +133,4 @@ set boxwidth 0.6
 set yrange \[0:*\]
 plot 'build/noise_terms.dat' using 0:2:xtic(1) with boxes notitle
 "
-puts "plots: wrote doc/noise.png from $log"
+note "wrote doc/noise.png from $log"
