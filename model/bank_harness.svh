@@ -66,3 +66,13 @@ task automatic sample_line();
     #((tint - signal_window) / NS) shs = 1'b1;
     #(signal_window / NS) shs = 1'b0;
 endtask
+
+// Path of the parameter file, given as +params=FILE
+function automatic string params_path(input string prefix);
+    string path;
+    if (!$value$plusargs("params=%s", path)) begin
+        $display("%s: ERROR no +params=FILE", prefix);
+        $fatal(1, "%s: no parameter file", prefix);
+    end
+    return path;
+endfunction

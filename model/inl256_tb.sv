@@ -18,16 +18,11 @@ module inl256_tb;
     string gain_name [2] = '{"high", "low"};
 
     initial begin
-        string path;
         string gain;
         real   full_scale;
         real   photocurrent;
 
-        if (!$value$plusargs("params=%s", path)) begin
-            $display("inl256: ERROR no +params=FILE");
-            $fatal(1, "inl256: no parameter file");
-        end
-        load(path);
+        load(params_path("inl256"));
         bank.seed_columns(1);
 
         // Read column 0 after a dark column 63, so that the bus steps by the

@@ -105,7 +105,6 @@ module line640_tb;
     endtask
 
     initial begin
-        string path;
         real   level;
         real   line_sigma;
         real   line_mean;
@@ -123,11 +122,7 @@ module line640_tb;
         real   back_to_back_current;
         real   back_to_back_period;
 
-        if (!$value$plusargs("params=%s", path)) begin
-            $display("line640: ERROR no +params=FILE");
-            $fatal(1, "line640: no parameter file");
-        end
-        load(path);
+        load(params_path("line640"));
         $display("line640: %0d banks of %0d columns on one bus, bank seeds %0d to %0d",
                  LINE_BANKS, BANK_COLUMNS, bank_seed(0), bank_seed(LINE_BANKS - 1));
 

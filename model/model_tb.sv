@@ -26,10 +26,7 @@ module model_tb;
         real   current;
 
         // Read the command line
-        if (!$value$plusargs("params=%s", path)) begin
-            $display("model: ERROR no +params=FILE");
-            $fatal(1, "model: no parameter file");
-        end
+        path = params_path("model");
         if (!$value$plusargs("iph=%f", photocurrent)) begin
             $display("model: ERROR no +iph=AMPS");
             $fatal(1, "model: no photocurrent");

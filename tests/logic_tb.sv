@@ -198,13 +198,7 @@ module logic_tb;
     endtask
 
     initial begin
-        string path;
-
-        if (!$value$plusargs("params=%s", path)) begin
-            $display("logic_tb: ERROR no +params=FILE");
-            $fatal(1, "logic_tb: no parameter file");
-        end
-        load(path);
+        load(params_path("logic_tb"));
         bank.seed_columns(1);
         set_photocurrents();
         expect_levels();
