@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts common.tcl]
 set_messages plots ERROR stderr
+
 set spec build/signoff/ascolgate/spec
 set values $spec/values.csv
 
