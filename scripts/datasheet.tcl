@@ -183,6 +183,17 @@ proc row_entry {row values pending} {
     } else {
         fail "row $key is neither met nor pending"
     }
+    # Logic and flow rows carry no process corner of their own
+    set figure [dict get $row figure]
+    if {[string match logic.* $figure]} {
+        set at "no corner"
+    } elseif {[string match flow.*_slow_* $figure]} {
+        set at "slow cell corner"
+    } elseif {[string match flow.*_fast_* $figure]} {
+        set at "fast cell corner"
+    } elseif {[string match flow.* $figure]} {
+        set at "both cell corners"
+    }
     return [list [dict get $row about] $limit [string trim $shown] $at [source_of $row] $status]
 }
 

@@ -60,7 +60,7 @@ if {$check} {
     exit 0
 }
 
-set style "set terminal pngcairo size 640,400 font 'sans,10'\nset grid\n"
+set style "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset grid\n"
 
 # Bus settling at the hand-over, typical, case up
 set data $spec/settle/tt/settle_up.dat

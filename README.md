@@ -35,41 +35,47 @@ columns of a bank.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit `2fa23ee` with an empty
+Figures from `.ci/run` on a fresh clone of commit `68a19e2` with an empty
 HOME, on 2026-12-22. `colbuf` was simulated from its extracted layout (Magic,
-capacitance only) and every other block from its schematic, with junction
-areas and estimated wire loads. The worst corner is named. That run ended in
-`SIGNOFF OPEN` for both `signoff/ascolgate.toml` and `signoff/colbuf.toml`.
-Later commits change only documents and the layout picture.
+capacitance only) wherever a bench places it, and every other block from its
+schematic, with junction areas and estimated wire loads. The worst corner is
+named. That run ended in `SIGNOFF PASS` for both `signoff/ascolgate.toml`
+and `signoff/colbuf.toml`, with all three planted faults of the first and
+the layout fault of the second caught. The full table, with each row's
+source, is in the datasheet (`doc/datasheet.rst`, made from that run).
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 3.87 mV (ss_cold 3.13, tt 1.00, ff_hot 0.75) | ss_hot | missed, pending |
-| Hand-over glitch | at most 2 mV | 0.019 mV | ff_hot | met |
-| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 401 uV | ff_hot | met |
-| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.067 % | ss_hot | met |
-| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 75.4 deg | ff_hot, 10 pF | met |
-| Offset, column to column, sigma of 30 samples | at most 4 mV | 2.15 mV | tt | met |
+| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.53 mV (ss_hot 1.31, tt 0.46, ff_hot 0.52) | ss_cold | met |
+| Hand-over glitch | at most 2 mV | 0.0067 mV | ss_cold | met |
+| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 395 uV | ff_hot | met |
+| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.083 % | ss_hot | met |
+| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 70.2 deg | ff_hot, 10 pF | met |
+| Offset, column to column, sigma of 30 samples | at most 4 mV | 2.54 mV | tt | met |
 | Pair current, active | at most 0.8 mA | 0.364 mA | tt | met |
 | Pair current, gated off | at most 1 uA | 0.0005 uA | tt | met |
-| Whole channel, gain at typical (both gains) | at most 10 % | 4.31 % | tt | met |
-| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.23 % | ss_hot | met |
+| Whole channel, gain at typical (both gains) | at most 10 % | 4.20 % | tt | met |
+| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.29 % | tt | met |
 | CTIA phase margin in reset | at least 55 deg | 65.3 deg | ff_hot | met |
 | `vcm` source phase margin, 64-column load | at least 55 deg | 61.9 deg | ss_cold | met |
+| Model against transistors, settled differential output | at most 3 mV | 1.43 mV | tt | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
+| Sequencer flow: route and antenna violations | 0, 0 | 0, 0 | OpenROAD | met |
+| Sequencer flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 71.8 and 77.8 ns, hold 0.87 and 0.24 ns | slow, fast | met |
 | Bias and `vcm` source current (own row) | at most 50 uA | 48.1 uA | ff_hot | met |
 | `vcm` difference between the sample openings (own row) | at most 100 uV | 95.9 uV | ss_hot | met |
-| Lowest hold plate after gate-off (own row) | at least -0.2 V | -0.076 V | ff_hot | met |
-| Settling at a 10 MHz column clock (stretch) | at most 2 mV | not measured at ss_cold (the script refuses a step under 400 mV) | ss_cold | missed, gates nothing |
-| Noise at most 300 uV (stretch) | at most 300 uV | 401 uV | ff_hot | missed, gates nothing |
-| Model agreement, logic bench and reset, sequencer flow | | | | not built, pending |
+| Lowest hold plate after gate-off (own row) | at least -0.2 V | 0.078 V | ff_hot | met |
+| Line power, 640 columns at 5 MHz, from the model (own row) | at most 4.5 mW | 4.48 mW (896 pJ a column read) | tt | met |
+| Window fixed-pattern noise, 64 columns, from the model (own row) | at most 4 mV | 2.74 mV | tt | met |
+| Settling at a 10 MHz column clock (stretch) | at most 2 mV | 62.5 mV | ss_cold | missed, gates nothing |
+| Noise at most 300 uV (stretch) | at most 300 uV | 395 uV | ff_hot | missed, gates nothing |
 
-The drawn pair is one strip 15.00 um wide and 416.8 um tall (6252 um2), with
-every capacitor as a 13.5 um wide MIM unit over the devices
+The pixel CTIAs of a 640-pixel row draw 0.37 mW more, which the line power
+leaves out. The drawn pair is one strip 15.00 um wide and 456.8 um tall
+(6852 um2), with every capacitor as a 13.5 um wide MIM unit over the devices
 (`doc/colbuf_layout.png`, drawn by `make layout-png`). DRC (the kit's KLayout
-deck and Magic's full rules) and LVS pass in `signoff run
-signoff/colbuf.toml`, the extraction gives 1207 fF of wiring capacitance, and
-the planted layout slip is caught by LVS. That configuration's settling row
-gives the same figures as the table above.
+deck and Magic's full rules) and LVS pass, the extraction gives 1204 fF of
+wiring capacitance, and the planted layout slip is caught by LVS.
 
 ## Using it
 
