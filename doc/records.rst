@@ -157,9 +157,8 @@ You run it with ``make overload``, which calls:
 
    signoff sim benches/records.toml overload --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
 
-The table was made with ``JOBS=3`` at commit ``408e5d7``, after ``dsh``
-gained the clamp-pin sense described under "Clamp tied off" below. Outputs
-are in mV.
+The table was made with ``JOBS=8`` on the circuits of commit ``8b48abe``,
+the repaired pair with its 60/0.5 input pairs. Outputs are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -173,101 +172,94 @@ are in mV.
      - Monotonic
      - Pass
    * - tt
-     - 483.64
-     - 541.30
-     - 588.91
-     - 603.75
-     - 481.64
-     - 1
-     - 1
+     - 483.63
+     - 460.08
+     - 506.87
+     - 538.24
+     - 481.63
+     - 0
+     - 0
    * - ss_cold
-     - 418.54
-     - 517.52
-     - 489.33
-     - 670.35
-     - 416.54
+     - 419.21
+     - 523.09
+     - 505.02
+     - 685.75
+     - 417.21
      - 0
      - 0
    * - ss_hot
-     - 416.18
-     - 515.74
-     - 443.97
-     - 509.96
-     - 414.18
+     - 415.32
+     - 481.90
+     - 444.07
+     - 502.50
+     - 413.32
      - 0
      - 0
    * - ff_hot
-     - 563.48
-     - 697.40
-     - 691.34
-     - 690.43
-     - 561.48
-     - 0
-     - 0
+     - 563.71
+     - 643.42
+     - 654.82
+     - 653.38
+     - 561.71
+     - 1
+     - 1
    * - ff_hot_low
-     - 558.92
-     - 584.39
-     - 583.66
-     - 584.14
-     - 556.92
-     - 1
-     - 1
+     - 559.02
+     - 580.15
+     - 567.74
+     - 569.58
+     - 557.02
+     - 0
+     - 0
    * - ff_cold
-     - 563.66
-     - 746.53
-     - 747.74
-     - 747.02
-     - 561.66
-     - 1
-     - 1
+     - 562.57
+     - 601.47
+     - 598.51
+     - 596.62
+     - 560.57
+     - 0
+     - 0
    * - ss_hot_passives_low
-     - 556.43
-     - 491.53
-     - 502.12
-     - 508.46
-     - 554.43
+     - 550.33
+     - 445.45
+     - 448.00
+     - 452.85
+     - 548.33
      - 0
      - 0
    * - ff_cold_passives_high
-     - 419.88
-     - 721.80
-     - 690.27
-     - 626.46
-     - 417.88
+     - 420.86
+     - 639.59
+     - 598.23
+     - 577.56
+     - 418.86
      - 0
      - 0
 
-No overloaded pixel reads dark. The lowest overloaded output is 443.97 mV
-(ss_hot, 100x). The review's rule is met at tt, ff_hot_low and ff_cold and
-missed at the five other corners, including both corners that the review
-names (ss_cold and ff_hot).
+No overloaded pixel reads dark: the lowest overloaded output is 444.07 mV
+(ss_hot, 100x). The review's rule is met only at ff_hot. The first cut
+(commit ``408e5d7``) met it at tt, ff_hot_low and ff_cold as well.
 
 From 10 times full scale on, the signal sample is saturated and equal at
-every level (0.87 V on the column line at ss_cold, 1.19 V at ff_hot), so the
-output moves only with the reset sample. At 10 times full scale the reset
-plate is still below the clamp at the reset sample, and at 100 times the
-clamp holds it higher, so the output falls:
-
-* ss_cold falls by 28.19 mV from 10x to 100x (reset plate 0.362 V, then
-  0.389 V).
-* ss_hot falls by 71.77 mV from 10x to 100x (0.429 V, then 0.499 V).
-* ff_hot falls by 6.06 mV from 10x to 100x (0.473 V, then 0.479 V).
-* ff_cold_passives_high falls by 31.53 mV from 10x to 100x and by 63.81 mV
-  from 100x to 1000x (0.403, 0.434 and 0.502 V).
+every level, and the output moves only with the reset sample and with the
+pair's own ceiling. The saturated signal plate sits at 1.03 V at tt, 0.87 V
+at ss_cold and 1.19 V at ff_hot, above the 0.13 to 0.85 V that the pair
+must drive, and the pair's output stops near 0.94 V at tt (0.87 V at
+ss_cold, 0.89 V at ss_hot, 1.02 V at ff_cold). At the same time the reset
+plate is still rising through the sampling resistor when the clamp acts
+(0.49 V at tt at 10x against 0.24 V at 1x). With the signal clipped by the
+pair and the reset raised by the clamp, the 10x output at tt reads 23.6 mV
+under the 1x output. At 100 and 1000 times the clamp holds the reset plate
+lower (0.44 and 0.41 V at tt), so those levels read brighter again.
 
 At ss_hot_passives_low every overloaded level reads below the 1x output. The
-low MIM capacitance gives 556.43 mV at 1x, but the saturated column line only
-reaches 0.946 V at 1.71 V while the clamp holds the reset plate at 0.44 to
-0.46 V. The 10x output is 64.90 mV under the 1x output.
+low MIM capacitance gives 550.33 mV at 1x, while the saturated signal is
+clipped by the pair at 0.90 V and the clamp holds the reset plate at 0.45 V.
 
-At 1000 times full scale (833 nA) the amplifier has not reached its rail at
-the reset sample, 3 us after the release (1.30 V at ss_cold, 1.63 V at
-ss_hot). A probe of the ss_cold case showed the cause. The photocurrent
-exceeds what the CTIA output can deliver through the closed reset switch, so
-the amplifier input and output sat near -0.55 V through the reset. The reset
-sample then stays below the clamp (vr of 0.147 V on the bus), and the output
-reads bright for that reason. Note that the detector in the deck is a current
-source with no forward diode, so this case depends on the bench.
+The detector in the deck is a current source with no forward diode, so the
+1000x case (833 nA) depends on the bench: in the first cut a probe showed
+the CTIA output pulled below ground through the closed reset switch, which
+leaves the reset sample below the clamp.
 
 Crossing runs
 -------------
