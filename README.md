@@ -129,6 +129,8 @@ that every failing item is listed in `signoff/pending`.
 Everything that is not met or not built yet is in `signoff/pending`, which
 `make test` prints before it runs `signoff`. The first read after a long idle
 dips the live pair's inverting input below the plan's -0.2 V. Outside the
-rows, the overload run was not rerun on the repaired pair, the column source
+rows, the overload run misses the review's rule at seven of eight corners
+(no overloaded pixel reads dark, but from 10 times full scale some read
+below the 1x output), the column source
 is not saturated down to the plan's 0.06 V, and the chain's ratio misses 3 %
 in one of ten mismatch samples.
