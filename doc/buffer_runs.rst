@@ -223,8 +223,11 @@ makes ``pre`` late. You run both skews with:
 
    signoff sim signoff/ascolgate.toml settle glitch --samples 0 --at skew=-2e-9,2e-9
 
-The table below is from the first cut, at commit ``408e5d7``. It was not
-rerun on the repaired pair.
+The table below was made with ``-j 8`` on the circuits of commit
+``5435fbc``, with the pair from its extracted layout. At the 10 MHz stretch
+clock the settling script refused three of the eight runs with -2 ns of
+skew, because the wake is then more than 10 % longer than the 50 ns
+half-clock.
 
 .. list-table::
    :header-rows: 1
@@ -235,25 +238,25 @@ rerun on the repaired pair.
      - ``glitch.shift_mv``, -2 ns
      - ``glitch.shift_mv``, +2 ns
    * - tt
-     - 0.61
-     - 0.60
-     - 0.012
-     - 0.014
+     - 0.46
+     - 0.46
+     - 0.0020
+     - 0.0006
    * - ss_cold
-     - 1.11
-     - 1.27
-     - 0.057
-     - 0.243
+     - 1.55
+     - 1.51
+     - 0.0027
+     - 0.0022
    * - ss_hot
-     - 0.83
-     - 0.91
-     - 0.009
-     - 0.018
+     - 1.31
+     - 1.32
+     - 0.0063
+     - 0.0081
    * - ff_hot
-     - 0.74
-     - 0.75
-     - 0.010
-     - 0.003
+     - 0.52
+     - 0.52
+     - 0.0005
+     - 0.0065
 
 Both rows hold with 2 ns of skew either way. The delayed fall of ``pre`` in
 ``seldrv`` still opens the output switch before the pair powers down when

@@ -35,14 +35,15 @@ columns of a bank.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit `68a19e2` with an empty
-HOME, on 2026-12-22. `colbuf` was simulated from its extracted layout (Magic,
+Figures from `.ci/run` on a fresh clone of commit `5435fbc` with an empty
+HOME, on 2026-12-22 (the run of commit `68a19e2` gave the same values). `colbuf` was simulated from its extracted layout (Magic,
 capacitance only) wherever a bench places it, and every other block from its
 schematic, with junction areas and estimated wire loads. The worst corner is
 named. That run ended in `SIGNOFF PASS` for both `signoff/ascolgate.toml`
 and `signoff/colbuf.toml`, with all three planted faults of the first and
 the layout fault of the second caught. The full table, with each row's
 source, is in the datasheet (`doc/datasheet.rst`, made from that run).
+Later commits change only documents.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
