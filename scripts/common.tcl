@@ -57,3 +57,36 @@ proc option_folder {option usage {kind ""}} {
     }
     return $folder
 }
+
+# Read one values.csv: row name -> list of {where value unit netlist}
+proc read_values {path} {
+    set values [dict create]
+    set lines [split [string trim [read_text $path]] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path: unexpected header '[lindex $lines 0]'"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]+),([^,]*),([^,]*)$} $line -> name where value unit netlist]} {
+            fail "$path: unparsed line '$line'"
+        }
+        if {![string is double -strict $value]} {
+            fail "$path: value '$value' of $name is not a number"
+        }
+        dict lappend values $name [list [string trim $where {"}] $value $unit $netlist]
+    }
+    return $values
+}
+
+# Worst of a row's figures and where it was taken
+proc worst_of {items sense} {
+    set worst ""
+    set at ""
+    foreach item $items {
+        lassign $item where value
+        if {$worst eq "" || ($sense eq "max" && $value > $worst) || ($sense eq "min" && $value < $worst)} {
+            set worst $value
+            set at $where
+        }
+    }
+    return [list $worst $at]
+}

@@ -27,28 +27,12 @@ proc gnuplot {script} {
 # Corner of a row's worst figure, from values.csv
 proc worst_corner {row sense} {
     global values
-    set worst ""
-    foreach line [lrange [split [string trim [read_text $values]] "\n"] 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] < 5} {
-            fail "$values: unparsed line '$line'"
-        }
-        if {[lindex $fields 0] ne $row} {
-            continue
-        }
-        set value [lindex $fields end-2]
-        if {![string is double -strict $value]} {
-            fail "$values: value '$value' of $row is not a number"
-        }
-        if {$worst eq "" || ($sense eq "max" && $value > $worst)} {
-            set worst $value
-            set corner [lindex [split [string trim [lindex $fields 1] {"}] " "] 0]
-        }
-    }
-    if {$worst eq ""} {
+    set table [read_values $values]
+    if {![dict exists $table $row]} {
         fail "no figure of $row in $values"
     }
-    return $corner
+    lassign [worst_of [dict get $table $row] $sense] worst at
+    return [lindex [split $at " "] 0]
 }
 
 # Stop at the corners with --worst
