@@ -19,15 +19,7 @@ for {set level 1} {$level < $levels} {incr level} {
 }
 
 # Fit the least-squares line about the means
-set mean_current [expr {[tcl::mathop::+ {*}$currents] / $levels}]
-set mean_output [expr {[tcl::mathop::+ {*}$outputs] / $levels}]
-set products 0.0
-set squares 0.0
-foreach current $currents output $outputs {
-    set products [expr {$products + ($current - $mean_current) * ($output - $mean_output)}]
-    set squares [expr {$squares + ($current - $mean_current) ** 2}]
-}
-set slope [expr {$products / $squares}]
+lassign [wave::line_fit $currents $outputs] slope mean_current mean_output
 wave::note [format "fit: %.6g V/A, %.6f V at %.4g A" $slope $mean_output $mean_current]
 
 # Take each level's residual

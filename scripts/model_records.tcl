@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 source [file join $root scripts common.tcl]
+source [file join $root scripts wave.tcl]
 set_messages model-records FAILED,
 
 set usage "usage: tclsh scripts/model_records.tcl inl256|line640 ?PARAMETER_FILE?"
@@ -81,16 +82,7 @@ if {[figure $text early_selects] != 0} {
 
 # Least-squares line about the means, and the worst residual
 proc fit {currents outputs} {
-    set count [llength $currents]
-    set mean_current [expr {[tcl::mathop::+ {*}$currents] / $count}]
-    set mean_output [expr {[tcl::mathop::+ {*}$outputs] / $count}]
-    set products 0.0
-    set squares 0.0
-    foreach current $currents output $outputs {
-        set products [expr {$products + ($current - $mean_current) * ($output - $mean_output)}]
-        set squares [expr {$squares + ($current - $mean_current) ** 2}]
-    }
-    set slope [expr {$products / $squares}]
+    lassign [wave::line_fit $currents $outputs] slope mean_current mean_output
     set worst 0.0
     set worst_level 0
     set level 0

@@ -186,3 +186,17 @@ proc wave::value_at {times values at} {
 proc wave::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# Least-squares line about the means: slope, mean of x, mean of y
+proc wave::line_fit {xs ys} {
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set products 0.0
+    set squares 0.0
+    foreach x $xs y $ys {
+        set products [expr {$products + ($x - $mean_x) * ($y - $mean_y)}]
+        set squares [expr {$squares + ($x - $mean_x) ** 2}]
+    }
+    return [list [expr {$products / $squares}] $mean_x $mean_y]
+}
