@@ -36,7 +36,8 @@ columns of a bank.
 ## Results
 
 Figures from `.ci/run` on a fresh clone of commit `5435fbc` with an empty
-HOME, on 2026-12-22 (the run of commit `68a19e2` gave the same values). `colbuf` was simulated from its extracted layout (Magic,
+HOME, on 2026-12-22 (the runs of commits `68a19e2` and `14d0490` gave the
+same values, and `14d0490` also ended in `SIGNOFF PASS` for both). `colbuf` was simulated from its extracted layout (Magic,
 capacitance only) wherever a bench places it, and every other block from its
 schematic, with junction areas and estimated wire loads. The worst corner is
 named. That run ended in `SIGNOFF PASS` for both `signoff/ascolgate.toml`
