@@ -45,8 +45,8 @@ vpre pre_src 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+2*half} {vdd} {start+
 vosel osel_src 0 pwl(0 0 {start+half} 0 {start+half+edge} {vdd} {start+2*half} {vdd} {start+2*half+edge} 0)
 rpre pre_src pre_in 1k
 rosel osel_src osel_in 1k
-xdriver pre_in osel_in pre pre_b osel osel_b vdd 0 seldrv
-xbuffer inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd_pair 0 colbuf
+xdriver pre_in osel_in pre pre_b track osel osel_b vdd 0 seldrv
+xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd_pair 0 colbuf
 
 * bus lines start 0.5 V away from the held levels
 .include $ROOT/circuits/bus.spice

@@ -23,6 +23,8 @@ set track_index {
     vcm 16
     refr 17 refs 17
     vss 18
+    track 19
+    earlyr 12 earlys 12
 }
 
 # One buffer from its output end inwards. Columns: name, kind, finger width,
@@ -56,10 +58,14 @@ set buffer {
     {xmx% n 0.84 0.15 1 x% pre_b stack% vss {}}
     {xmk% n 0.84 0.15 1 stack% park vss vss {}}
     {xmmil%n n 2 0.15 1 x% pre mill% vss {}}
+    {xmsh% n 0.42 0.15 1 mill% park out% vss {}}
     {xrz% res 0.35 0.6 1 mill% z% {} vss {}}
-    {xmref% n 0.42 0.15 1 ref% pre_b vcm vss {}}
+    {xmref% n 0.42 0.15 1 ref% track vcm vss {}}
     {gap 1.2}
     {xmmil% plvt 7 0.35 4 x% millgate mill% vdd body}
+    {gap 1.2}
+    {xme% n 6 0.5 1 y% nbias early% vss body}
+    {xmes% n 1 0.15 1 early% counter% vss vss {}}
 }
 
 # Shared bias between the two buffers
@@ -101,7 +107,7 @@ set pair_rows {
 }
 
 # Ports, labelled on metal
-set port_names {inr ins outr outs vcm busr buss pre pre_b osel osel_b vbp vdd vss}
+set port_names {inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd vss}
 
 # ---------------------------------------------------------------------------
 
