@@ -17,10 +17,16 @@ build: $(BUILD)/rtl/seqr_cosim.vvp model-build
 
 model-build: $(BUILD)/model/model_tb.vvp
 
+# The sequencer's clock gate is a kit cell, simulated from the kit's own
+# functional model
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+SEQR := rtl/seqr.sv $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+SEQR_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
+
 # Compile the sequencer for d_cosim
-$(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv rtl/seqr.sv
+$(BUILD)/rtl/seqr_cosim.vvp: rtl/seqr_cosim.sv $(SEQR)
 	mkdir -p $(@D)
-	$(IVERILOG) -s seqr_cosim -o $@ $^
+	$(IVERILOG) $(SEQR_DEFINES) -s seqr_cosim -o $@ $^
 
 # Compile the channel model and its testbench
 $(BUILD)/model/model_tb.vvp: $(MODEL_SOURCES) model/model_tb.sv $(MODEL_HEADERS)
@@ -130,13 +136,13 @@ layout-png: layout
 # Run the self-checking sequencer testbench
 seqr-test:
 	mkdir -p $(BUILD)/tests
-	$(IVERILOG) -s seqr_tb -o $(BUILD)/tests/seqr_tb.vvp rtl/seqr.sv tests/seqr_tb.sv
+	$(IVERILOG) $(SEQR_DEFINES) -s seqr_tb -o $(BUILD)/tests/seqr_tb.vvp $(SEQR) tests/seqr_tb.sv
 	vvp -n $(BUILD)/tests/seqr_tb.vvp
 
 # Run the reset test, which must find no unknown output
 seqr-reset:
 	mkdir -p $(BUILD)/tests
-	$(IVERILOG) -s seqr_reset_tb -o $(BUILD)/tests/seqr_reset_tb.vvp rtl/seqr.sv tests/seqr_reset_tb.sv
+	$(IVERILOG) $(SEQR_DEFINES) -s seqr_reset_tb -o $(BUILD)/tests/seqr_reset_tb.vvp $(SEQR) tests/seqr_reset_tb.sv
 	vvp -n $(BUILD)/tests/seqr_reset_tb.vvp > $(BUILD)/tests/seqr_reset.log; \
 		status=$$?; cat $(BUILD)/tests/seqr_reset.log; \
 		[ $$status -eq 0 ] && tail -n 1 $(BUILD)/tests/seqr_reset.log | grep -q '^unknown_outputs = 0$$'

@@ -31,6 +31,20 @@ module seqr (
 
     assign line_rise = line_start && !line_start_last;
 
+    // Gate the clock. It runs while a scan is armed or running, for the
+    // edge that clears line_done, for a load, and for any change of
+    // line_start. A fall must clock line_start_last too, or the register
+    // still holds the last high level and the next rise is lost.
+    logic clock_enable;
+    logic gated_clk;
+    assign clock_enable = armed || busy || line_done || cfg_load || (line_start != line_start_last);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (clock_enable),
+        .GCLK (gated_clk)
+    );
+
     // Width 0 is taken as 1 and widths above 64 as 64, so a load never
     // leaves an empty or overlong window in the shadow registers.
     function automatic logic [6:0] clamp_width(input logic [6:0] width);
@@ -56,7 +70,7 @@ module seqr (
 
     // Load the shadow window. The overrun is judged on the width as given,
     // before the clamp, so a width of 100 from column 0 is reported clipped.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             shadow_start   <= 6'd0;
             shadow_width   <= 7'd1;
@@ -70,7 +84,7 @@ module seqr (
 
     // Keep line_start for edge detection. It resets high, so a level already
     // high when reset is released starts no scan until it falls and rises.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n)
             line_start_last <= 1'b1;
         else
@@ -83,7 +97,7 @@ module seqr (
     // ignored, and a level held high starts nothing more.
     // line_done is high for the cycle after the last out_sel, and clipped
     // holds from the first pre_sel of a scan until the next scan starts.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             armed          <= 1'b0;
             busy           <= 1'b0;

@@ -23,6 +23,16 @@ set params [file join $root tests cases logic_params.txt]
 
 set model {model/model_params.sv model/channel_model.sv model/bank_model.sv}
 
+# Simulate the clock gate from the kit's own cell models
+proc cell_models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    return [list [file join $folder primitives.v] [file join $folder sky130_fd_sc_hd.v]]
+}
+set cell_defines {-DFUNCTIONAL -DUNIT_DELAY=}
+
 # Run a tool and return what it printed; any exit status but 0 stops the bench
 proc run {what args} {
     if {[catch {exec {*}$args 2>@1} output options]} {
@@ -81,10 +91,11 @@ proc count_from {output pattern what} {
 # Build and run the sequencer with the bank model
 if {$from eq ""} {
     set sources [list rtl/seqr.sv {*}$model tests/logic_tb.sv]
-    require_files [list {*}$sources $params]
-    note "compiling [join $sources { }]"
+    set cells [cell_models]
+    require_files [list {*}$sources {*}$cells $params]
+    note "compiling [join $sources { }] with the kit's cell models"
     set image [file join $work logic_tb.vvp]
-    puts -nonewline [run iverilog iverilog -g2012 -Wall -I model -s logic_tb -o $image {*}$sources]
+    puts -nonewline [run iverilog iverilog -g2012 -Wall {*}$cell_defines -I model -s logic_tb -o $image {*}$sources {*}$cells]
     note "running logic_tb with $params"
     set output [run logic_tb vvp -n $image +params=$params]
     save_output logic_tb $output
@@ -98,10 +109,11 @@ puts "failures = $failures"
 # Build and run the reset test of the sequencer alone
 if {$from eq ""} {
     set sources {rtl/seqr.sv tests/seqr_reset_tb.sv}
-    require_files $sources
-    note "compiling [join $sources { }]"
+    set cells [cell_models]
+    require_files [list {*}$sources {*}$cells]
+    note "compiling [join $sources { }] with the kit's cell models"
     set image [file join $work seqr_reset_tb.vvp]
-    puts -nonewline [run iverilog iverilog -g2012 -Wall -o $image {*}$sources]
+    puts -nonewline [run iverilog iverilog -g2012 -Wall {*}$cell_defines -o $image {*}$sources {*}$cells]
     note "running seqr_reset_tb"
     set output [run seqr_reset_tb vvp -n $image]
     save_output seqr_reset_tb $output

@@ -36,9 +36,14 @@ module logic_tb;
 
     int  checks = 0;
     int  failures = 0;
+    int  gated_edges = 0;
     real worst_error = 0.0;
     real expect_r [64];
     real expect_diff [64];
+
+    // Count the edges that reach the sequencer's registers
+    always @(posedge sequencer.gated_clk)
+        gated_edges++;
 
     function automatic real magnitude(input real value);
         return (value < 0.0) ? -value : value;
@@ -83,6 +88,17 @@ module logic_tb;
         cfg_load = 1'b0;
     endtask
 
+    // Wait with the controls still and count the edges of the gated clock
+    task automatic idle(input string what, input int cycles, input int allowed);
+        int edges_before;
+        edges_before = gated_edges;
+        repeat (cycles) @(negedge clk);
+        $display("%s: %0d gated clock edges in %0d cycles", what, gated_edges - edges_before, cycles);
+        check(gated_edges - edges_before == allowed,
+              $sformatf("%s: %0d gated clock edges in %0d cycles, expected %0d",
+                        what, gated_edges - edges_before, cycles, allowed));
+    endtask
+
     // Compare the sampled bus with one column's levels
     task automatic check_bus(input string what, input int column);
         real diff;
@@ -103,7 +119,8 @@ module logic_tb;
     // A negative clipped is not checked, and a poke_start of 0 or more
     // loads that window and raises line_start in the middle of the scan.
     task automatic read_line(input string name, input int start, input int width, input bit load,
-                             input int expect_clipped, input int poke_start = -1, input int poke_width = 1);
+                             input int expect_clipped, input int poke_start = -1, input int poke_width = 1,
+                             input bit hold = 1'b0);
         int  loaded_width;
         int  columns;
         int  failures_before;
@@ -138,11 +155,16 @@ module logic_tb;
         check(closest > 4.0 * TOLERANCE,
               $sformatf("stimulus: two columns within %0d places are only %.2f mV apart", REACH, closest * 1.0e3));
 
-        // Start the line
+        // Start the line. A line_start still held from the last line
+        // falls one cycle before it rises.
+        if (line_start) begin
+            @(negedge clk);
+            line_start = 1'b0;
+        end
         @(negedge clk);
         line_start = 1'b1;
         @(negedge clk);
-        line_start = 1'b0;
+        line_start = hold;
 
         // Find the first wake
         edges = 0;
@@ -177,7 +199,7 @@ module logic_tb;
                 line_start = 1'b1;
             end else if (n == poke_edge + 1) begin
                 cfg_load = 1'b0;
-                line_start = 1'b0;
+                line_start = hold;
             end
         end
 
@@ -222,6 +244,36 @@ module logic_tb;
         // Load a window and raise line_start in a scan
         read_line("window (12, 6) with a load in the scan", 12, 6, 1'b1, 0, 40, 5);
         read_line("window (40, 5) loaded in the scan", 40, 5, 1'b0, 0);
+
+        // Stop the clock for 200 us, load a window with it stopped and
+        // start a scan from the stopped bank
+        $display("stopped bank: 2000 idle cycles, a load, 200 more");
+        idle("stopped bank", 2000, 0);
+        begin
+            int edges_before;
+            edges_before = gated_edges;
+            load_window(0, 64);
+            check(gated_edges - edges_before == 1,
+                  $sformatf("load in a stop: %0d gated clock edges, expected 1", gated_edges - edges_before));
+        end
+        idle("stopped bank after a load", 200, 0);
+        read_line("window (0, 64) from a stopped bank", 0, 64, 1'b0, 0);
+        idle("bank after its scan", 200, 0);
+
+        // Keep line_start high past the scan, so the clock stops with it
+        // high, then drop it and wait before the next rise
+        read_line("window (20, 4) with line_start held", 20, 4, 1'b1, 0, -1, 1, 1'b1);
+        $display("line_start high with the clock stopped, then low");
+        idle("line_start held high", 1000, 0);
+        @(negedge clk);
+        line_start = 1'b0;
+        idle("line_start fallen", 1000, 1);
+        read_line("window (20, 4) after a fall in a stop", 20, 4, 1'b0, 0);
+
+        // Drop line_start with the clock stopped, one cycle before its rise
+        read_line("window (50, 3) with line_start held", 50, 3, 1'b1, 0, -1, 1, 1'b1);
+        idle("line_start held high", 1000, 0);
+        read_line("window (50, 3) one cycle after a fall", 50, 3, 1'b0, 0);
 
         $display("logic_tb: largest deviation of a column that passed %.4f mV, tolerance %.1f mV",
                  worst_error * 1.0e3, TOLERANCE * 1.0e3);
