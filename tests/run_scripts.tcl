@@ -60,11 +60,13 @@ set known {
         route_violations 2 antenna_violations 3
         setup_slack_slow_ns 12.5 hold_slack_slow_ns 0.31
         setup_slack_fast_ns 40.2 hold_slack_fast_ns -0.05
+        scan_power_mw 0.1393752 stopped_power_mw 2.626659e-4 scan_time_ns 6800
     }
     flow_antenna_nets flow {
         route_violations 0 antenna_violations 4
         setup_slack_slow_ns -1.5 hold_slack_slow_ns 0.52
         setup_slack_fast_ns 45.0 hold_slack_fast_ns 0.12
+        scan_power_mw 0.25 stopped_power_mw 1.2e-3 scan_time_ns 6400
     }
     logic_counts logic {
         failures 3 unknown_outputs 7
@@ -131,6 +133,14 @@ set refused {
     flow_slack_missing      flow   "no setup slack for corner slow"
     flow_slack_nan          flow   "hold slack for corner fast is 'nan'"
     flow_slack_garbled      flow   "hold slack for corner slow is '0.31.0'"
+    flow_power_missing_report flow "missing report */power/stopped_power.log"
+    flow_power_missing_vcd  flow   "missing VCD */power/scan.vcd"
+    flow_power_garbled      flow   "total power of the scan window is '1.393752e-O4', not a number"
+    flow_power_parts        flow   "total power of the scan window is 1.593752e-04 W, its parts add up to 1.393752e-04 W"
+    flow_power_swapped      flow   "the stopped bank's power 0.1393752 mW is not below the scan's 0.0002626659 mW"
+    flow_power_unannotated  flow   "'12' pins without activity from the scan window's VCD"
+    flow_power_short_vcd    flow   "the scan window's VCD spans 2600.0 to 5200.0 ns, the window 2600.0 to 9400.0 ns"
+    flow_power_run_stopped  flow   "no single end of the stopped window in */power/stopped_sim.log"
     logic_missing_log       logic  "cannot read */seqr_reset_tb.log"
     logic_no_summary        logic  "expected one line of logic_tb checks, found 0"
     logic_two_summaries     logic  "expected one line of logic_tb checks, found 2"

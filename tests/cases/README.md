@@ -15,7 +15,7 @@ These folders are written by hand. Each holds the files that its script reads in
 | Folders | Command | Files |
 |---|---|---|
 | `model_*` | `SIGNOFF_VDD=1.8 tclsh scripts/model.tcl --from FOLDER` | the deck logs (`pixel.log`, `pair.log`, `offset_1.log` to `offset_10.log`, `noise.log`, `reference.log`) and the model logs (`model_h1.log` to `model_l3.log`) |
-| `flow_*` | `tclsh scripts/flow.tcl --from FOLDER` | the flow's reports in `reports/sky130hd/seqr/base` and its metrics in `logs/sky130hd/seqr/base` |
+| `flow_*` | `tclsh scripts/flow.tcl --from FOLDER` | the flow's reports in `reports/sky130hd/seqr/base`, its metrics in `logs/sky130hd/seqr/base`, and in `power` the log, VCD and power report of each window of the gate-level run (`scan_sim.log`, `scan.vcd`, `scan_power.log` and the same for `stopped`) |
 | `logic_*` | `tclsh scripts/logic.tcl --from FOLDER` | `logic_tb.log` and `seqr_reset_tb.log` |
 | `datasheet_*` | `tclsh scripts/datasheet.tcl --check FOLDER` | `rows.toml` (rows in the layout of the limits file), `values.csv` and `pending` |
 | `plots_*` | `tclsh scripts/plots.tcl --worst FOLDER` | `values.csv` |
@@ -34,8 +34,8 @@ These folders are written by hand. Each holds the files that its script reads in
 | `model_short_figure` | `model_l2.log` without `window_fpn_mv` |
 | `model_error_printed` | a `model: ERROR` line in `model_h3.log` |
 | `model_missing_run` | no `model_l3.log` |
-| `flow_antenna_pins` | two route violations after a repair (the earlier metric is 5), more violating pins than nets, a negative hold slack at the fast corner |
-| `flow_antenna_nets` | no route violations, more violating nets than pins, a negative setup slack at the slow corner, the slack lines in reverse order |
+| `flow_antenna_pins` | two route violations after a repair (the earlier metric is 5), more violating pins than nets, a negative hold slack at the fast corner, and the power windows of a real run (a 6800 ns scan at 0.1394 mW, 100 us stopped at 0.263 uW, VCDs in ps) |
+| `flow_antenna_nets` | no route violations, more violating nets than pins, a negative setup slack at the slow corner, the slack lines in reverse order, a 6400 ns scan at 0.25 mW and 50 us stopped at 1.2 uW, VCDs in ns |
 | `flow_missing_report` | no `6_corner_slack.rpt` |
 | `flow_count_mismatch` | two violations in the report against a metric of 3 |
 | `flow_missing_metric` | no violating-nets metric |
@@ -43,6 +43,14 @@ These folders are written by hand. Each holds the files that its script reads in
 | `flow_slack_missing` | no setup slack at the slow corner |
 | `flow_slack_nan` | a hold slack of `nan` at the fast corner |
 | `flow_slack_garbled` | a hold slack of `0.31.0` at the slow corner |
+| `flow_power_missing_report` | no power report of the stopped window |
+| `flow_power_missing_vcd` | no VCD of the scan window |
+| `flow_power_garbled` | a scan total of `1.393752e-O4` |
+| `flow_power_parts` | a scan total that is not the sum of its internal, switching and leakage power |
+| `flow_power_swapped` | the two power reports swapped, so the stopped bank draws more than the scan |
+| `flow_power_unannotated` | 12 pins of the scan window without activity from the VCD |
+| `flow_power_short_vcd` | a scan VCD that ends 4200 ns before the window |
+| `flow_power_run_stopped` | a stopped window whose run ended in `$fatal` before the window's end |
 | `logic_counts` | 3 of 216 checks failed, 7 unknown outputs, a figure-like line that must be kept back |
 | `logic_missing_log` | no `seqr_reset_tb.log` |
 | `logic_no_summary` | no summary line in `logic_tb.log` |
