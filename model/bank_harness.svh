@@ -2,7 +2,6 @@
 
 localparam real NS = 1.0e-9;
 localparam real HALF_CLOCK = 1.0 / (2.0 * COLUMN_CLOCK) / NS;
-localparam real RESET_DELAY = 3000.0;
 
 logic        clk = 1'b0;
 logic        gain_high = 1'b1;
@@ -53,18 +52,17 @@ function automatic int ones(input logic [63:0] value);
     return count;
 endfunction
 
-// Sample one line: the CTIA reset with shr closed, the reset sample
-// 3 us after release, the signal sample tint later
+// Sample one row as the transistor reference times it, and return as the
+// first column wakes
 task automatic sample_line();
-    real signal_window;
-    signal_window = (tint > 16.0e-6) ? 8.0e-6 : tint / 2.0;
     ctia_rst = 1'b1;
     shr = 1'b1;
     shs = 1'b0;
-    #2000.0 ctia_rst = 1'b0;
-    #RESET_DELAY shr = 1'b0;
-    #((tint - signal_window) / NS) shs = 1'b1;
-    #(signal_window / NS) shs = 1'b0;
+    #(t_release / NS) ctia_rst = 1'b0;
+    #((t_clamp - t_release) / NS) shr = 1'b0;
+    #((tint - t_window) / NS) shs = 1'b1;
+    #(t_window / NS) shs = 1'b0;
+    #((t_scan - t_clamp - tint) / NS - HALF_CLOCK);
 endtask
 
 // Path of the parameter file, given as +params=FILE

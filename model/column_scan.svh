@@ -2,14 +2,18 @@
 
 real diff [64];
 real settled [64];
-real awake_sum;
+int  awake_sum;
 int  awake_edges;
 
 // Scan columns as the sequencer does. Keep each column's difference at the
-// sample instant and its settled difference, and count the pairs awake.
+// sample instant and its settled difference, and count the pairs awake in
+// every half-clock of the scan.
 task automatic scan(input int first, input int count);
     @(posedge clk);
     pre_sel <= column_bit(first);
+    #1;
+    awake_sum += ones(pre_sel);
+    awake_edges++;
     for (int i = 0; i <= count; i++) begin
         @(posedge clk);
         out_sel <= (i < count) ? column_bit(first + i) : 64'd0;

@@ -20,32 +20,55 @@ module line640_tb;
     real read_r [LINE_COLUMNS];
     real read_s [LINE_COLUMNS];
     real settled_diff [LINE_COLUMNS];
-    real pair_charge;
-    real scan_time;
+    real active_charge;
+    real gated_charge;
+    real row_start;
+    real shr_open;
+    real scan_start;
+    real scan_end;
     int  awake_sum;
+
+    // Energy terms of one read, named as the model bench prints them
+    localparam int TERMS = 6;
+    string term [TERMS] = '{"sources", "bias", "clamps", "pair", "gated", "logic"};
+    string label [TERMS] = '{"column sources", "bias and vcm", "clamps while shr is closed",
+                             "pairs awake, from the scan", "gated pairs, from the scan",
+                             "logic, each bank in its scan"};
+    real   energy [TERMS];
 
     function automatic int bank_seed(input int index);
         return index + 1;
     endfunction
 
+    always @(negedge shr)
+        shr_open = $realtime;
+
+    // Count the pair charge of the half-clock that begins
+    task automatic count_half_clock();
+        int awake;
+        awake = ones(pre_sel);
+        awake_sum += awake;
+        active_charge += awake * i_active * HALF_CLOCK * NS;
+        gated_charge += (pair_current - awake * i_active + OTHER_COLUMNS * i_off) * HALF_CLOCK * NS;
+    endtask
+
     // Scan the 640 columns at one a half-clock. The bank model stands in for
     // each bank in turn and draws that bank's offsets as its first column
     // takes the bus, so the bus keeps the level that the bank before it left.
     task automatic scan_line();
-        int column;
-        pair_charge = 0.0;
+        active_charge = 0.0;
+        gated_charge = 0.0;
         awake_sum = 0;
-        scan_time = 0.0;
 
         @(posedge clk);
+        scan_start = $realtime;
         pre_sel <= column_bit(0);
         #1;
-        awake_sum += ones(pre_sel);
-        pair_charge += (pair_current + OTHER_COLUMNS * i_off) * HALF_CLOCK * NS;
-        scan_time += HALF_CLOCK * NS;
+        count_half_clock();
 
-        for (column = 0; column <= LINE_COLUMNS; column++) begin
+        for (int column = 0; column <= LINE_COLUMNS; column++) begin
             @(posedge clk);
+            scan_end = $realtime;
             if (column < LINE_COLUMNS && column % BANK_COLUMNS == 0)
                 bank.seed_columns(bank_seed(column / BANK_COLUMNS));
             out_sel <= column_bit(column);
@@ -60,15 +83,20 @@ module line640_tb;
             if (column < LINE_COLUMNS) begin
                 settled_r[column] = bank.target_r[column % BANK_COLUMNS];
                 settled_s[column] = bank.target_s[column % BANK_COLUMNS];
-            end
-
-            // Count the pair charge of the half-clock that began
-            if (column < LINE_COLUMNS) begin
-                awake_sum += ones(pre_sel);
-                pair_charge += (pair_current + OTHER_COLUMNS * i_off) * HALF_CLOCK * NS;
-                scan_time += HALF_CLOCK * NS;
+                count_half_clock();
             end
         end
+    endtask
+
+    // Sample the row and scan it. Start the row 1 ns before a clock edge,
+    // so that the first wake follows the row's sampling by 1 ns and not by
+    // up to a half-clock.
+    task automatic read_line();
+        @(posedge clk);
+        #(HALF_CLOCK - 1.0);
+        row_start = $realtime;
+        sample_line();
+        scan_line();
     endtask
 
     // Check each bus line at the sample instant against its own column
@@ -105,22 +133,19 @@ module line640_tb;
     endtask
 
     initial begin
-        real   level;
-        real   line_sigma;
-        real   line_mean;
-        real   bank_sigma;
-        real   bank_mean;
-        real   worst_uniform;
-        real   worst_bars;
-        int    misses_uniform;
-        int    misses_bars;
-        real   line_period;
-        real   static_current;
-        real   clamp_charge;
-        real   pairs;
-        real   line_current_scanned;
-        real   back_to_back_current;
-        real   back_to_back_period;
+        real level;
+        real line_sigma;
+        real line_mean;
+        real bank_sigma;
+        real bank_mean;
+        real worst_uniform;
+        real worst_bars;
+        int  misses_uniform;
+        int  misses_bars;
+        real period;
+        real row_time;
+        real clamp_time;
+        real read_energy;
 
         load(params_path("line640"));
         $display("line640: %0d banks of %0d columns on one bus, bank seeds %0d to %0d",
@@ -131,9 +156,8 @@ module line640_tb;
         level = FULL_SCALE / 2.0;
         foreach (iph[k])
             iph[k] = level;
-        sample_line();
-        scan_line();
-        scan_line();
+        read_line();
+        read_line();
         foreach (settled_diff[k])
             settled_diff[k] = settled_s[k] - settled_r[k];
         spread(0, LINE_COLUMNS, line_mean, line_sigma);
@@ -146,41 +170,39 @@ module line640_tb;
         end
         check_bus("uniform", worst_uniform, misses_uniform);
 
-        // Power of the line from the scan just read
-        line_period = line_time();
-        static_current = bias_current() + source_current();
-        clamp_charge = LINE_COLUMNS * i_clamp * t_clamp;
-        pairs = pair_charge;
-        line_current_scanned = static_current + clamp_charge / line_period
-                               + (pairs + LINE_COLUMNS * i_off * (line_period - scan_time)) / line_period;
-        back_to_back_period = scan_time;
-        back_to_back_current = static_current + (clamp_charge + pairs) / back_to_back_period;
-        $display("line640: scan of %0d columns in %.2f us, %.3f pairs awake per half-clock",
-                 LINE_COLUMNS, back_to_back_period * 1.0e6, real'(awake_sum) / (LINE_COLUMNS + 1));
-        $display("line640: pair charge %.2f nC a line, the budget's two pairs over %.1f us would be %.2f nC",
-                 pairs * 1.0e9, line_period * 1.0e6, active_current() * line_period * 1.0e9);
-        $display("line640: line of %.1f us (the budget's line)", line_period * 1.0e6);
-        $display("line640:   bias and vcm, %0d banks   %.4f mA", LINE_BANKS, bias_current() * 1.0e3);
-        $display("line640:   column sources            %.4f mA", source_current() * 1.0e3);
-        $display("line640:   clamp tails               %.4f mA", clamp_charge / line_period * 1.0e3);
-        $display("line640:   pairs, from the scan      %.4f mA", (line_current_scanned - static_current - clamp_charge / line_period) * 1.0e3);
-        $display("line640:   line                      %.4f mA at %.3f V, %.4f mW", line_current_scanned * 1.0e3, vdd,
-                 line_current_scanned * vdd * 1.0e3);
-        $display("line640:   the model's budget form   %.4f mA, %.4f mW", line_current() * 1.0e3, line_current() * vdd * 1.0e3);
-        $display("line640: lines back to back, %.1f us each", back_to_back_period * 1.0e6);
-        $display("line640:   clamp tails               %.4f mA", clamp_charge / back_to_back_period * 1.0e3);
-        $display("line640:   pairs, from the scan      %.4f mA", pairs / back_to_back_period * 1.0e3);
-        $display("line640:   line                      %.4f mA, %.4f mW", back_to_back_current * 1.0e3,
-                 back_to_back_current * vdd * 1.0e3);
+        // Energy of the line just read, from its own timing, over its reads
+        period = (scan_end - row_start) * NS;
+        row_time = (scan_start - row_start) * NS;
+        clamp_time = (shr_open - row_start) * NS;
+        gated_charge += LINE_COLUMNS * i_off * row_time;
+        energy[0] = LINE_COLUMNS * i_colsrc * vdd * period / LINE_COLUMNS;
+        energy[1] = LINE_BANKS * i_bias * vdd * period / LINE_COLUMNS;
+        energy[2] = LINE_COLUMNS * i_clamp * vdd * clamp_time / LINE_COLUMNS;
+        energy[3] = active_charge * vdd / LINE_COLUMNS;
+        energy[4] = gated_charge * vdd / LINE_COLUMNS;
+        energy[5] = LINE_BANKS * (p_logic_scan * t_logic_scan + p_logic_stopped * (period - t_logic_scan)) / LINE_COLUMNS;
+        read_energy = 0.0;
+        foreach (energy[i])
+            read_energy += energy[i];
+
+        $display("line640: line of %.2f us: row sampled for %.2f us before the first wake, shr closed %.2f us, scan %.2f us",
+                 period * 1.0e6, row_time * 1.0e6, clamp_time * 1.0e6, (scan_end - scan_start) * NS * 1.0e6);
+        $display("line640: the line by its definition lasts %.2f us", line_time() * 1.0e6);
+        $display("line640: %.3f pair half-clocks a read; a bank's selects span %.2f us, its logic is clocked for %.2f us",
+                 real'(awake_sum) / LINE_COLUMNS, (BANK_COLUMNS + 1) * HALF_CLOCK / 1.0e3, t_logic_scan * 1.0e6);
+        foreach (energy[i])
+            $display("line640:   %-30s %8.2f pJ a read, %.4f mW", label[i], energy[i] * 1.0e12,
+                     energy[i] * LINE_COLUMNS / period * 1.0e3);
+        $display("line640:   %-30s %8.2f pJ a read, %.4f mW", "line", read_energy * 1.0e12,
+                 read_energy * LINE_COLUMNS / period * 1.0e3);
         $display("line640: CTIAs of a %0d-pixel row, apart: %.3f mW", LINE_COLUMNS, LINE_COLUMNS * i_ctia * vdd * 1.0e3);
 
         // Read a line of dark and full-scale columns in turn, so that each
         // bus line steps by the whole signal at every column
         for (int k = 0; k < 64; k++)
             iph[k] = (k % 2 == 0) ? FULL_SCALE : 0.0;
-        sample_line();
-        scan_line();
-        scan_line();
+        read_line();
+        read_line();
         check_bus("bars", worst_bars, misses_bars);
 
         if (early_selects != 0)
@@ -188,11 +210,11 @@ module line640_tb;
 
         // Print the figures
         $display("line_fpn_mv = %.4f", line_sigma * 1.0e3);
-        $display("line_power_mw = %.4f", line_current_scanned * vdd * 1.0e3);
-        $display("read_energy_pj = %.2f", line_current_scanned * vdd * line_period / LINE_COLUMNS * 1.0e12);
-        $display("back_to_back_power_mw = %.4f", back_to_back_current * vdd * 1.0e3);
-        $display("back_to_back_energy_pj = %.2f", back_to_back_current * vdd * back_to_back_period / LINE_COLUMNS * 1.0e12);
-        $display("budget_power_mw = %.4f", line_current() * vdd * 1.0e3);
+        $display("line_time_us = %.4f", period * 1.0e6);
+        foreach (energy[i])
+            $display("energy_%s_pj = %.4f", term[i], energy[i] * 1.0e12);
+        $display("read_energy_pj = %.4f", read_energy * 1.0e12);
+        $display("line_power_mw = %.5f", read_energy * LINE_COLUMNS / period * 1.0e3);
         $display("bus_error_uniform_mv = %.4f", worst_uniform * 1.0e3);
         $display("bus_error_bars_mv = %.4f", worst_bars * 1.0e3);
         $display("bus_misses = %0d", misses_uniform + misses_bars);

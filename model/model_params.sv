@@ -26,8 +26,19 @@ package model_params;
     real i_clamp;
     real i_ctia;
     real t_clamp;
+    real t_release;
+    real t_window;
+    real t_scan;
+    real p_logic_scan;
+    real p_logic_stopped;
+    real t_logic_scan;
+
+    // Reset sample delay after the release in ns, derived on loading
+    real RESET_DELAY;
 
     // Line of the power figures
+    // A line is the row's sampling, up to its first output-select (t_scan),
+    // and then one column a half-clock, lines back to back.
     localparam int  BANK_COLUMNS = 64;
     localparam int  LINE_BANKS   = 10;
     localparam int  LINE_COLUMNS = LINE_BANKS * BANK_COLUMNS;
@@ -36,7 +47,8 @@ package model_params;
     string required[$] = '{
         "vdd", "tint", "ctia_reset", "ctia_gain_high", "ctia_gain_low", "sf_reset",
         "sf_gain", "pedestal_r", "pedestal_s", "offset_sigma", "tau", "slew", "wake",
-        "noise", "i_active", "i_off", "i_colsrc", "i_bias", "i_clamp", "i_ctia", "t_clamp"
+        "noise", "i_active", "i_off", "i_colsrc", "i_bias", "i_clamp", "i_ctia", "t_clamp",
+        "t_release", "t_window", "t_scan", "p_logic_scan", "p_logic_stopped", "t_logic_scan"
     };
 
     // Names read so far. Icarus crashes on a queue local to an automatic
@@ -65,6 +77,12 @@ package model_params;
         else if (name == "i_clamp")        i_clamp = value;
         else if (name == "i_ctia")         i_ctia = value;
         else if (name == "t_clamp")        t_clamp = value;
+        else if (name == "t_release")      t_release = value;
+        else if (name == "t_window")       t_window = value;
+        else if (name == "t_scan")         t_scan = value;
+        else if (name == "p_logic_scan")   p_logic_scan = value;
+        else if (name == "p_logic_stopped") p_logic_stopped = value;
+        else if (name == "t_logic_scan")   t_logic_scan = value;
         else return 1'b0;
         return 1'b1;
     endfunction
@@ -121,40 +139,28 @@ package model_params;
             refuse("the CTIA gains and sf_gain must be positive");
         if (offset_sigma < 0.0 || noise < 0.0)
             refuse("offset_sigma and noise must not be negative");
+        if (p_logic_scan < 0.0 || p_logic_stopped < 0.0 || t_logic_scan < 0.0)
+            refuse("the logic power and its scan time must not be negative");
 
+        // Refuse a row whose steps would run backwards
+        if (t_release <= 0.0 || t_clamp <= t_release)
+            refuse("the reset must release after the row starts and before shr opens");
+        if (t_window <= 0.0 || t_window >= tint)
+            refuse("the signal window must lie inside the integration");
+        if (t_scan - line_half_clock() < t_clamp + tint)
+            refuse("the first column must wake after the signal opening");
+
+        RESET_DELAY = (t_clamp - t_release) / 1.0e-9;
         $display("model: %0d parameters read from %s", found.size(), path);
     endtask
 
-    // Line current terms (A). The line lasts one column-clock period per
-    // column (128 us), as in the line power budget, with two pairs awake
-    // throughout. One bus at one column per half-clock would scan it in half
-    // that time.
+    function automatic real line_half_clock();
+        return 0.5 / COLUMN_CLOCK;
+    endfunction
+
+    // Line period: the row's sampling, then one column a half-clock
     function automatic real line_time();
-        return LINE_COLUMNS / COLUMN_CLOCK;
-    endfunction
-
-    function automatic real bias_current();
-        return LINE_BANKS * i_bias;
-    endfunction
-
-    function automatic real source_current();
-        return LINE_COLUMNS * i_colsrc;
-    endfunction
-
-    function automatic real clamp_current();
-        return LINE_COLUMNS * i_clamp * t_clamp / line_time();
-    endfunction
-
-    function automatic real active_current();
-        return 2 * i_active;
-    endfunction
-
-    function automatic real gated_current();
-        return (LINE_COLUMNS - 2) * i_off;
-    endfunction
-
-    function automatic real line_current();
-        return bias_current() + source_current() + clamp_current() + active_current() + gated_current();
+        return t_scan + LINE_COLUMNS * line_half_clock();
     endfunction
 
 endpackage

@@ -23,7 +23,7 @@ module model_tb;
         real   window_sigma;
         real   settled_diff;
         real   reads [$];
-        real   current;
+        real   awake_per_read;
 
         // Read the command line
         path = params_path("model");
@@ -51,9 +51,10 @@ module model_tb;
         // the bus as the window leaves it
         sample_line();
         scan(0, 64);
-        awake_sum = 0.0;
+        awake_sum = 0;
         awake_edges = 0;
         scan(0, 64);
+        awake_per_read = real'(awake_sum) / 64.0;
         mean = 0.0;
         foreach (diff[k])
             mean += diff[k] / 64.0;
@@ -62,7 +63,7 @@ module model_tb;
             spread += (diff[k] - mean) ** 2 / 63.0;
         window_sigma = $sqrt(spread);
         $display("model: window of 64 columns, mean difference %.3f mV, sigma %.3f mV, %.2f pairs awake per half-clock",
-                 mean * 1.0e3, window_sigma * 1.0e3, awake_sum / awake_edges);
+                 mean * 1.0e3, window_sigma * 1.0e3, real'(awake_sum) / awake_edges);
 
         // Read column 0 with its offset set to zero after a dark column 63,
         // so that the bus steps by the whole signal
@@ -97,22 +98,13 @@ module model_tb;
             $display("model: %0d reads began before the pair was awake (wake %.1f ns, half-clock %.1f ns)",
                      early_selects, wake / NS, HALF_CLOCK);
 
-        // Print the line power terms
-        current = line_current();
-        $display("model: line of %0d columns, %.1f us at %.1f MHz", LINE_COLUMNS, line_time() * 1.0e6, COLUMN_CLOCK / 1.0e6);
-        $display("model:   bias and vcm, %0d banks   %.4f mA", LINE_BANKS, bias_current() * 1.0e3);
-        $display("model:   column sources            %.4f mA", source_current() * 1.0e3);
-        $display("model:   clamp tails               %.4f mA", clamp_current() * 1.0e3);
-        $display("model:   active pairs, two         %.4f mA", active_current() * 1.0e3);
-        $display("model:   gated pairs               %.4f mA", gated_current() * 1.0e3);
-        $display("model:   line                      %.4f mA at %.3f V", current * 1.0e3, vdd);
-        $display("model: CTIAs of a %0d-pixel row, apart: %.3f mW", LINE_COLUMNS, LINE_COLUMNS * i_ctia * vdd * 1.0e3);
-
-        // Print the figures
+        // Print the figures, and the line and pair activity for its energy
         $display("settled_diff_mv = %.4f", settled_diff * 1.0e3);
-        $display("line_power_mw = %.4f", current * vdd * 1.0e3);
-        $display("read_energy_pj = %.2f", current * vdd * line_time() / LINE_COLUMNS * 1.0e12);
         $display("window_fpn_mv = %.4f", window_sigma * 1.0e3);
+        $display("awake_half_clocks = %.4f", awake_per_read);
+        $display("half_clock_ns = %.4f", HALF_CLOCK);
+        $display("line_columns = %0d", LINE_COLUMNS);
+        $display("line_banks = %0d", LINE_BANKS);
         $finish(0);
     end
 

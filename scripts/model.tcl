@@ -94,6 +94,47 @@ proc figures {text names source} {
     return $values
 }
 
+# Read the logic power of one bank, comment lines begin with #
+proc logic_power {path} {
+    if {![file readable $path]} {
+        fail "no logic power file $path, which the flow writes (make flow)"
+    }
+    set names {logic_scan_mw logic_stopped_mw logic_scan_ns}
+    set values {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            fail "$path line $number is not a name and a value: '$line'"
+        }
+        lassign $fields name value
+        if {$name ni $names} {
+            fail "$path line $number names an unknown figure $name"
+        }
+        if {[dict exists $values $name]} {
+            fail "$path line $number repeats $name"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            fail "$path line $number gives $name as '$value', which is not a number"
+        }
+        if {$value < 0} {
+            fail "$path line $number gives $name as $value, which is negative"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path lacks $name"
+        }
+    }
+    return $values
+}
+
 set params [dict create vdd $vdd]
 set started [clock seconds]
 if {$from eq ""} {
@@ -101,6 +142,21 @@ if {$from eq ""} {
 } else {
     note "logs of an earlier run in $folder"
 }
+
+# Logic power of a bank, kept with the run
+# Read it before any deck runs, so that a missing file costs no simulation.
+if {$from eq ""} {
+    set logic_file [file join $root model logic_power.txt]
+    set logic [logic_power $logic_file]
+    file copy -force $logic_file [file join $folder logic_power.txt]
+} else {
+    set logic_file [file join $folder logic_power.txt]
+    set logic [logic_power $logic_file]
+}
+note "logic power from $logic_file: [dict get $logic logic_scan_mw] mW for [dict get $logic logic_scan_ns] ns of scan, [dict get $logic logic_stopped_mw] mW stopped"
+dict set params p_logic_scan [expr {[dict get $logic logic_scan_mw] * 1e-3}]
+dict set params p_logic_stopped [expr {[dict get $logic logic_stopped_mw] * 1e-3}]
+dict set params t_logic_scan [expr {[dict get $logic logic_scan_ns] * 1e-9}]
 
 # Pixel: CTIA and follower
 set text [run_deck [write_deck pixel pixel]]
@@ -144,18 +200,21 @@ dict set params offset_sigma $sigma
 set text [run_deck [write_deck noise noise]]
 dict set params noise [expr {[dict get [figures $text total_uv noise.sp] total_uv] * 1e-6}]
 
-# Reference: the channel on transistors
-set names {tint t_clamp}
+# Reference: the channel on transistors, and the row's timing
+set timing {tint t_clamp t_release t_window t_scan}
+set names [list {*}$timing t_half]
 foreach {column gain} $columns {
     lappend names current_$column diff_${column}_mv
 }
 set reference [figures [run_deck [write_deck reference reference]] $names reference.sp]
-dict set params tint [dict get $reference tint]
-dict set params t_clamp [dict get $reference t_clamp]
+foreach name $timing {
+    dict set params $name [dict get $reference $name]
+}
 
 # Write the parameter file, one name and value a line
 set order {vdd tint ctia_reset ctia_gain_high ctia_gain_low sf_reset sf_gain pedestal_r pedestal_s
-    offset_sigma tau slew wake noise i_active i_off i_colsrc i_bias i_clamp i_ctia t_clamp}
+    offset_sigma tau slew wake noise i_active i_off i_colsrc i_bias i_clamp i_ctia t_clamp
+    t_release t_window t_scan p_logic_scan p_logic_stopped t_logic_scan}
 set file [file join $folder model_params.txt]
 if {$from eq ""} {
     set channel [open $file w]
@@ -180,6 +239,8 @@ if {$from eq "" && ![file exists $testbench]} {
 }
 set worst 0.0
 set model {}
+set scan_names {awake_half_clocks half_clock_ns line_columns line_banks}
+set scan_figures {}
 foreach {column gain} $columns {
     set current [dict get $reference current_$column]
     set log [file join $folder model_$column.log]
@@ -194,22 +255,96 @@ foreach {column gain} $columns {
     if {[regexp -line {^model: ERROR.*$} $text line]} {
         fail "the model at $column printed '$line'"
     }
-    foreach name {settled_diff_mv line_power_mw read_energy_pj window_fpn_mv} {
+    set model_names [list settled_diff_mv window_fpn_mv {*}$scan_names]
+    foreach name $model_names {
         if {[llength [regexp -all -inline -line "^$name = " $text]] != 1} {
             fail "the model at $column did not print $name exactly once, see $log"
         }
     }
-    set model [figures $text {settled_diff_mv line_power_mw read_energy_pj window_fpn_mv} model_$column.log]
+    set model [figures $text $model_names model_$column.log]
     set transistors [dict get $reference diff_${column}_mv]
     set difference [expr {abs([dict get $model settled_diff_mv] - $transistors)}]
     note [format "%s, %s gain, %.4g A: transistors %.3f mV, model %.3f mV, apart %.3f mV" \
         $column $gain $current $transistors [dict get $model settled_diff_mv] $difference]
     set worst [expr {max($worst, $difference)}]
+
+    # The line and the pair's activity do not depend on the level
+    foreach name $scan_names {
+        if {[dict exists $scan_figures $name] && [dict get $scan_figures $name] != [dict get $model $name]} {
+            fail "the model at $column gives $name as [dict get $model $name], the columns before it [dict get $scan_figures $name]"
+        }
+        dict set scan_figures $name [dict get $model $name]
+    }
 }
+
+# Line of the energy figures
+foreach name {line_columns line_banks} {
+    if {![string is integer -strict [dict get $scan_figures $name]] || [dict get $scan_figures $name] <= 0} {
+        fail "the model gives $name as '[dict get $scan_figures $name]', which is not a count"
+    }
+}
+set columns_a_line [dict get $scan_figures line_columns]
+set banks [dict get $scan_figures line_banks]
+set awake [dict get $scan_figures awake_half_clocks]
+set half [expr {[dict get $scan_figures half_clock_ns] * 1e-9}]
+if {$awake <= 0 || $half <= 0} {
+    fail "the model gives each pair $awake half-clocks awake of $half s, which cannot be a scan"
+}
+if {abs([dict get $reference t_half] - $half) > 1e-3 * $half} {
+    fail [format "the reference scans with a half-clock of %.4g ns, the model with %.4g ns" \
+        [expr {[dict get $reference t_half] * 1e9}] [expr {$half * 1e9}]]
+}
+set t_scan [dict get $params t_scan]
+set period [expr {$t_scan + $columns_a_line * $half}]
+set scan_time [expr {[dict get $logic logic_scan_ns] * 1e-9}]
+if {$scan_time > $period} {
+    fail [format "the logic power file clocks a bank for %s ns, longer than the %.1f ns line" \
+        [dict get $logic logic_scan_ns] [expr {$period * 1e9}]]
+}
+note [format "line of %.2f us: the row's sampling up to its first output-select at %.2f us, then %d columns at %.0f ns" \
+    [expr {$period * 1e6}] [expr {$t_scan * 1e6}] $columns_a_line [expr {$half * 1e9}]]
+
+# Energy terms of one read, in J
+# Each is the line's energy in that part over the line's reads. A bank's
+# logic runs at its scan power for its scan and stopped for the rest.
+foreach name {vdd i_colsrc i_bias i_clamp t_clamp i_active i_off i_ctia p_logic_scan p_logic_stopped} {
+    set $name [dict get $params $name]
+}
+set terms {sources bias clamps pair gated logic}
+set reads $columns_a_line
+set energy [dict create \
+    sources [expr {$columns_a_line * $i_colsrc * $vdd * $period / $reads}] \
+    bias [expr {$banks * $i_bias * $vdd * $period / $reads}] \
+    clamps [expr {$columns_a_line * $i_clamp * $vdd * $t_clamp / $reads}] \
+    pair [expr {$columns_a_line * $i_active * $vdd * $awake * $half / $reads}] \
+    gated [expr {$columns_a_line * $i_off * $vdd * ($period - $awake * $half) / $reads}] \
+    logic [expr {$banks * ($p_logic_scan * $scan_time + $p_logic_stopped * ($period - $scan_time)) / $reads}]]
+set read_energy [tcl::mathop::+ {*}[dict values $energy]]
+set line_power [expr {$read_energy * $reads / $period}]
+
+# Show each term as a share of the line's power
+set labels [dict create \
+    sources "column sources, $columns_a_line on the whole line" \
+    bias "bias and vcm, $banks banks" \
+    clamps "clamps while shr is closed" \
+    pair [format "each pair for %.2f half-clocks" $awake] \
+    gated "gated pairs' leakage" \
+    logic "logic, $banks banks clocked in their own scan"]
+foreach term $terms {
+    set value [dict get $energy $term]
+    note [format "  %-46s %8.2f pJ a read, %.4f mW" [dict get $labels $term] \
+        [expr {$value * 1e12}] [expr {$value * $reads / $period * 1e3}]]
+}
+note [format "  %-46s %8.2f pJ a read, %.4f mW" "line" [expr {$read_energy * 1e12}] [expr {$line_power * 1e3}]]
+note [format "CTIAs of a %d-pixel row, apart: %.3f mW" $columns_a_line [expr {$columns_a_line * $i_ctia * $vdd * 1e3}]]
 
 # Print the figures
 puts "agree_mv = $worst"
-foreach name {line_power_mw read_energy_pj window_fpn_mv} {
-    puts "$name = [dict get $model $name]"
+puts "window_fpn_mv = [dict get $model window_fpn_mv]"
+puts [format "line_time_us = %.4f" [expr {$period * 1e6}]]
+foreach term $terms {
+    puts [format "energy_%s_pj = %.4f" $term [expr {[dict get $energy $term] * 1e12}]]
 }
+puts [format "read_energy_pj = %.4f" [expr {$read_energy * 1e12}]]
+puts [format "line_power_mw = %.5f" [expr {$line_power * 1e3}]]
 note "done in [expr {[clock seconds] - $started}] s"

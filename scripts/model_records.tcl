@@ -35,15 +35,12 @@ set offset_limit_mv 4.0
 set power_limit_mw 4.5
 
 set misses 0
-proc judge {what value limit unit {gates 1}} {
+proc judge {what value limit unit} {
     if {$value <= $limit} {
         note [format "%s %.4g %s, limit %.4g %s: met" $what $value $unit $limit $unit]
-    } elseif {$gates} {
+    } else {
         note [format "%s %.4g %s, limit %.4g %s: MISSED" $what $value $unit $limit $unit]
         incr ::misses
-    } else {
-        note [format "%s %.4g %s, above %.4g %s, which the row holds on the 128 us line only" \
-            $what $value $unit $limit $unit]
     }
 }
 
@@ -136,26 +133,57 @@ if {$name eq "inl256"} {
             puts $line
         }
     }
-    set fpn [figure $text line_fpn_mv]
-    set power [figure $text line_power_mw]
-    set energy [figure $text read_energy_pj]
-    set back_to_back [figure $text back_to_back_power_mw]
-    set back_to_back_energy [figure $text back_to_back_energy_pj]
-    set budget [figure $text budget_power_mw]
-    set bus_misses [figure $text bus_misses]
-    judge "column-to-column sigma over 640 columns" $fpn $offset_limit_mv mV
-    judge "line power, 128 us line, pairs from the scan" $power $power_limit_mw mW
-    judge "line power, lines back to back" $back_to_back $power_limit_mw mW 0
+    set energy_names {line_time_us energy_sources_pj energy_bias_pj energy_clamps_pj energy_pair_pj
+        energy_gated_pj energy_logic_pj read_energy_pj line_power_mw}
+    set record [dict create]
+    foreach figure_name [list line_fpn_mv {*}$energy_names bus_error_uniform_mv bus_error_bars_mv bus_misses] {
+        dict set record $figure_name [figure $text $figure_name]
+    }
+    judge "column-to-column sigma over 640 columns" [dict get $record line_fpn_mv] $offset_limit_mv mV
+    judge "line power, lines back to back" [dict get $record line_power_mw] $power_limit_mw mW
+    set bus_misses [dict get $record bus_misses]
     if {$bus_misses != 0} {
         note "$bus_misses column reads missed their settled value by more than 2 mV: MISSED"
         incr misses
     } else {
         note "every column read is within 2 mV of its settled value on both bus lines: met"
     }
-    foreach {figure_name value} [list line_fpn_mv $fpn line_power_mw $power read_energy_pj $energy \
-            back_to_back_power_mw $back_to_back back_to_back_energy_pj $back_to_back_energy \
-            budget_power_mw $budget bus_error_uniform_mv [figure $text bus_error_uniform_mv] \
-            bus_error_bars_mv [figure $text bus_error_bars_mv] bus_misses $bus_misses] {
+
+    # Compare the line with the model bench's own figures from the same run.
+    # The record starts its row 1 ns before a clock edge, so its line runs
+    # 1 ns longer, well inside the 0.1 % allowed.
+    set run [file dirname $params]
+    set vdd ""
+    foreach line [split [read_text $params] \n] {
+        if {[regexp {^vdd\s+(\S+)\s*$} $line -> vdd]} {
+            break
+        }
+    }
+    if {$vdd eq ""} {
+        fail "$params gives no vdd"
+    }
+    note "model bench figures from its run in $run"
+    set status [catch {exec env SIGNOFF_VDD=$vdd [info nameofexecutable] [file join $root scripts model.tcl] --from $run} bench]
+    if {$status} {
+        puts $bench
+        fail "the model bench's run in $run cannot be read again, so the line is not compared"
+    }
+    foreach figure_name $energy_names {
+        set matches [regexp -all -inline -line "^$figure_name = (\\S+)\\s*$" $bench]
+        if {[llength $matches] != 2} {
+            fail "the model bench printed $figure_name [expr {[llength $matches] / 2}] times, not once"
+        }
+        set bench_value [lindex $matches 1]
+        set value [dict get $record $figure_name]
+        set apart [expr {abs($value - $bench_value)}]
+        if {$apart <= 1e-3 * abs($bench_value) + 1e-3} {
+            note [format "%-18s record %10.4f, model bench %10.4f: agree" $figure_name $value $bench_value]
+        } else {
+            note [format "%-18s record %10.4f, model bench %10.4f: DISAGREE" $figure_name $value $bench_value]
+            incr misses
+        }
+    }
+    dict for {figure_name value} $record {
         puts "$figure_name = $value"
     }
 }

@@ -50,11 +50,16 @@ set known {
     model_worst_first model {
         param_vdd 1.8 param_tint 3e-5 param_ctia_reset 0.75 param_sf_gain 0.855
         param_pedestal_r -0.004 param_offset_sigma 2.58199e-3 param_noise 3.8e-4
-        param_i_colsrc 2e-6 param_t_clamp 5e-6 hold_gain 0.95
-        agree_mv 3.0 line_power_mw 4.45 read_energy_pj 890 window_fpn_mv 2.7
+        param_i_colsrc 2e-6 param_t_clamp 1.302e-5 param_t_scan 4.34e-5
+        param_p_logic_scan 2.5e-4 param_t_logic_scan 6.6e-6 hold_gain 0.95
+        agree_mv 3.0 window_fpn_mv 2.7 line_time_us 107.4
+        energy_sources_pj 386.64 energy_bias_pj 135.928 energy_clamps_pj 42.1848
+        energy_pair_pj 129.6 energy_gated_pj 0.09648 energy_logic_pj 27.3563
+        read_energy_pj 721.806 line_power_mw 4.30126
     }
     model_worst_last model {
         param_offset_sigma 2.58199e-3 param_sf_gain 0.855 agree_mv 3.5
+        read_energy_pj 721.806 line_power_mw 4.30126
     }
     flow_antenna_pins flow {
         route_violations 2 antenna_violations 3
@@ -124,6 +129,17 @@ set refused {
     model_short_figure      model  "the model at l2 did not print window_fpn_mv exactly once"
     model_error_printed     model  "the model at h3 printed 'model: ERROR bus line"
     model_missing_run       model  "cannot read */model_l3.log"
+    model_logic_missing     model  "no logic power file */model_logic_missing/logic_power.txt"
+    model_logic_garbled     model  "line 2 is not a name and a value: 'logic_scan_mw = 0.25'"
+    model_logic_not_number  model  "gives logic_scan_ns as '66OO', which is not a number"
+    model_logic_repeated    model  "line 5 repeats logic_scan_mw"
+    model_logic_lacks_name  model  "logic_power.txt lacks logic_stopped_mw"
+    model_logic_unknown_name model "names an unknown figure logic_idle_mw"
+    model_logic_negative    model  "gives logic_stopped_mw as -0.001, which is negative"
+    model_logic_too_long    model  "clocks a bank for 160000 ns, longer than the 107400.0 ns line"
+    model_missing_term      model  "reference.sp printed no t_scan"
+    model_missing_activity  model  "the model at l1 did not print awake_half_clocks exactly once"
+    model_half_clock_apart  model  "the reference scans with a half-clock of 50 ns, the model with 100 ns"
     flow_missing_report     flow   "missing report */6_corner_slack.rpt"
     flow_count_mismatch     flow   "router report has 2 violations, its metric 3"
     flow_missing_metric     flow   "no detailedroute__antenna__violating__nets in the metrics"

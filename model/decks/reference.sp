@@ -6,10 +6,10 @@ model reference: the channel on transistors at three levels and both gains
 .include $ROOT/circuits/column.spice
 .include $ROOT/circuits/bus.spice
 
-* line timing, reset from the start of the run with shr closed
+* line timing as the chain's, reset from the start of the run with shr closed
 .param half = 100n
 .param edge = 2n
-.param trelease = 2u
+.param trelease = 10u
 .param tint = 30u
 .param tropen = {trelease + 3u}
 .param tsopen = {tropen + tint}
@@ -135,7 +135,7 @@ rosel_l2 osel_l2_src osel_l2 1k
 rpre_l3 pre_l3_src pre_l3 1k
 rosel_l3 osel_l3_src osel_l3 1k
 
-* constants for the driver: currents, integration time and shr closed per line
+* constants for the driver: currents and the row's timing
 vhalf halfway 0 {vdd/2}
 vcurrent_h1 current_h1 0 {iph_h1 + idark}
 vcurrent_h2 current_h2 0 {iph_h2 + idark}
@@ -145,20 +145,35 @@ vcurrent_l2 current_l2 0 {iph_l2 + idark}
 vcurrent_l3 current_l3 0 {iph_l3 + idark}
 vtint tint_level 0 {tint}
 vtclamp clamp_level 0 {tropen + 20n}
+vtrelease release_level 0 {trelease}
+vtwindow window_level 0 {tsopen - tsclose}
+vtscan scan_level 0 {tscan + half}
+vthalf half_level 0 {half}
 
 .tran 5n {tstop}
 
 .control
 set num_threads=1
 save v(busr) v(buss) v(halfway) v(tint_level) v(clamp_level)
++ v(release_level) v(window_level) v(scan_level) v(half_level)
 + v(current_h1) v(current_h2) v(current_h3) v(current_l1) v(current_l2) v(current_l3)
 + v(xcol_h1.osel) v(xcol_h2.osel) v(xcol_h3.osel) v(xcol_l1.osel) v(xcol_l2.osel) v(xcol_l3.osel)
 run
 
+* row timing from its start: reset release, shr opening, signal window,
+* first output-select
 let tint = v(tint_level)[0]
 let t_clamp = v(clamp_level)[0]
+let t_release = v(release_level)[0]
+let t_window = v(window_level)[0]
+let t_scan = v(scan_level)[0]
+let t_half = v(half_level)[0]
 echo "tint = $&tint"
 echo "t_clamp = $&t_clamp"
+echo "t_release = $&t_release"
+echo "t_window = $&t_window"
+echo "t_scan = $&t_scan"
+echo "t_half = $&t_half"
 
 * read each column at its sample instant, the falling edge of its select
 foreach column h1 h2 h3 l1 l2 l3
