@@ -9,9 +9,9 @@
 
 * supply and reference current
 vsupply vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref 2u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xbias iref vdd vbn_ctia vbn_col vbp vcmref vdd 0 bias
 xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * detector and references

@@ -11,9 +11,9 @@ rsupply supply vdd 1
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * reference current and bias
-iref vdd iref dc 10u
+iref vdd iref dc 2u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xbias iref vdd vbn_ctia vbn_col vbp vcmref vdd 0 bias
 xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * column level through a resistor that stands in for the follower

@@ -15,9 +15,9 @@ vbias bias_src 0 {vdd}
 rbias bias_src vdd_bias 0.1
 
 * reference current and bias
-iref vdd_bias iref dc 10u
+iref vdd_bias iref dc 2u
 rref vdd_bias iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd_bias 0 bias
+xbias iref vdd_bias vbn_ctia vbn_col vbp vcmref vdd_bias 0 bias
 xvcmbuf vcmref vcm vcm vbp vdd_bias 0 vcmbuf
 
 * sample phases

@@ -4,9 +4,9 @@ buffer pair loop gain
 
 * supply and reference current
 vsupply vdd 0 {vdd}
-iref vdd iref dc 10u
+iref vdd iref dc 2u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xbias iref vdd vbn_ctia vbn_col vbp vcmref vdd 0 bias
 xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * select logic held active

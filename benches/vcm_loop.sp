@@ -7,9 +7,9 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 vbuffer_supply buffer_supply 0 {vdd}
 rbuffer_supply buffer_supply vdd_buffer 0.5
-iref vdd iref dc 10u
+iref vdd iref dc 2u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xbias iref vdd vbn_ctia vbn_col vbp vcmref vdd 0 bias
 
 * source with the loop cut at its sensing input
 * The cut leaves off the input gate's load on vcm, under 0.1 pF against
@@ -39,9 +39,9 @@ rload load_src vcm 10k
 * second copy with no load beyond its own
 vbare_supply bare_supply 0 {vdd}
 rbare_supply bare_supply vdd_bare 0.5
-iref_bare vdd_bare iref_bare dc 10u
+iref_bare vdd_bare iref_bare dc 2u
 rref_bare vdd_bare iref_bare 100meg
-xbias_bare iref_bare vbn_ctia_bare vbn_col_bare vbp_bare vcmref_bare vdd_bare 0 bias
+xbias_bare iref_bare vdd_bare vbn_ctia_bare vbn_col_bare vbp_bare vcmref_bare vdd_bare 0 bias
 xbuffer_bare vcmref_bare sense_bare vcm_bare vbp_bare vdd_bare 0 vcmbuf
 lbreak_bare vcm_bare sense_bare 1e6
 cinject_bare sense_bare inject_bare 1

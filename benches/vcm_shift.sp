@@ -20,9 +20,9 @@ vcm shift between the two sample openings
 * supply and reference current, one set for each row order
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-iref_dark vdd iref_dark dc 10u
+iref_dark vdd iref_dark dc 2u
 rref_dark vdd iref_dark 100meg
-iref_bright vdd iref_bright dc 10u
+iref_bright vdd iref_bright dc 2u
 rref_bright vdd iref_bright 100meg
 
 * row controls, shared, 100 ohm source and 2 ns edges
@@ -39,17 +39,21 @@ rshs_e shs_e_src shs_e 100
 rshs shs_src shs 100
 rshs_b shs_b_src shs_b 100
 
+* CTIA reset, which the bias tracks its reference in
+vtrack track_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0)
+rtrack track_src track 100
+
 * dark row after a bright one: the lines stay at the reset level
 vline_dark line_dark_src 0 {dark}
 rline_dark line_dark_src line_dark 300
-xbias_dark iref_dark vbn_ctia_dark vbn_col_dark vbp_dark vcmref_dark vdd 0 bias
+xbias_dark iref_dark track vbn_ctia_dark vbn_col_dark vbp_dark vcmref_dark vdd 0 bias
 xbuffer_dark vcmref_dark vcm_dark vcm_dark vbp_dark vdd 0 vcmbuf
 xbank_dark line_dark shr shr_b shr_e shs shs_b shs_e vcm_dark vdd 0 bank_load columns=64
 
 * bright row after a dark one: the lines ramp from release to the signal opening
 vline_bright line_bright_src 0 pwl(0 {dark} {trelease} {dark} {tsopen} {bright})
 rline_bright line_bright_src line_bright 300
-xbias_bright iref_bright vbn_ctia_bright vbn_col_bright vbp_bright vcmref_bright vdd 0 bias
+xbias_bright iref_bright track vbn_ctia_bright vbn_col_bright vbp_bright vcmref_bright vdd 0 bias
 xbuffer_bright vcmref_bright vcm_bright vcm_bright vbp_bright vdd 0 vcmbuf
 xbank_bright line_bright shr shr_b shr_e shs shs_b shs_e vcm_bright vdd 0 bank_load columns=64
 

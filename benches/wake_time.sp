@@ -12,9 +12,9 @@ vpair pair_src 0 {vdd}
 rpair pair_src vdd_pair 0.1
 
 * reference current and bias
-iref vdd iref dc 10u
+iref vdd iref dc 2u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xbias iref vdd vbn_ctia vbn_col vbp vcmref vdd 0 bias
 xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * sample phases

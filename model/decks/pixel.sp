@@ -28,9 +28,9 @@ vreference reference 0 0.75
 rreference reference vref 100
 vdetector detector_common 0 0.25
 rdetector detector_common vdet 100
-iiref vdd iref 10u
+iiref vdd iref 2u
 rirefleak vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd vss bias
+xbias iref rst vbn_ctia vbn_col vbp vcmref vdd vss bias
 
 * row controls, 100 ohm source and 2 ns edges
 vrst rst_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0)

@@ -36,11 +36,11 @@ vreference reference 0 0.75
 rreference reference vref 100
 vdetector detector_common 0 0.25
 rdetector detector_common vdet 100
-iiref vdd iref 10u
+iiref vdd iref 2u
 rirefleak vdd iref 100meg
 
 * bias for the bank
-xbias iref vbn_ctia vbn_col vbp vcmref vdd vss bias
+xbias iref rst vbn_ctia vbn_col vbp vcmref vdd vss bias
 xvcmbuf vcmref vcm vcm vbp vdd vss vcmbuf
 
 * detectors
