@@ -52,7 +52,7 @@ rprel prel_src pre_inl 1k
 roseli oselio_src osel_inl 1k
 xholdl coll shr shr_b shr_e shs shs_b shs_e vcm clamp outrl inrl outsl insl vdd 0 dsh
 xdriverl pre_inl osel_inl prel pre_bl trackl osell osel_bl vdd 0 seldrv
-xbufferl inrl insl outrl outsl vcm busr buss prel pre_bl trackl osell osel_bl vbp vdd 0 colbuf
+xbufferl inrl insl outrl outsl vcm busr buss prel pre_bl trackl osell osel_bl shr_b vbp vdd 0 colbuf
 
 * next column: wakes at the start of the live half-clock, or stays off
 vcoln coln_src 0 pwl(0 {next_r} 0.5u {next_r} {0.5u+10n} {next_s})
@@ -63,7 +63,7 @@ rpren pren_src pre_inn 1k
 roseln oseln_src osel_inn 1k
 xholdn coln shr shr_b shr_e shs shs_b shs_e vcm clamp outrn inrn outsn insn vdd 0 dsh
 xdrivern pre_inn osel_inn pren pre_bn trackn oseln osel_bn vdd 0 seldrv
-xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn trackn oseln osel_bn vbp vdd 0 colbuf
+xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn trackn oseln osel_bn shr_b vbp vdd 0 colbuf
 
 * bus lines with the next stage
 .include $ROOT/circuits/bus.spice

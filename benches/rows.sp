@@ -34,12 +34,15 @@ rsupply supply vdd 1
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * reference current and bias
-iref vdd iref dc 10u
+iref vdd iref dc 2u
 rref vdd iref 100meg
-xbias iref vbn_ctia vbn_col vbp vcmref vdd 0 bias
+xbias iref rst vbn_ctia vbn_col vbp vcmref vdd 0 bias
 xvcmbuf vcmref vcm vcm vbp vdd 0 vcmbuf
 
 * row phases, every line, 100 ohm source and 2 ns edges
+* rst stands for the CTIA reset, which refreshes the bank's vcm reference
+vrst rst_src 0 pulse({vdd} 0 {trelease} {edge} {edge} {tline-trelease-2*edge} {tline})
+rrst rst_src rst 100
 vshr_e shr_e_src 0 pulse({vdd} 0 {tropen} {edge} {edge} {tline-tropen-2*edge} {tline})
 vshr shr_src 0 pulse({vdd} 0 {tropen+20n} {edge} {edge} {tline-tropen-20n-2*edge} {tline})
 vshr_b shr_b_src 0 pulse(0 {vdd} {tropen+20n} {edge} {edge} {tline-tropen-20n-2*edge} {tline})
@@ -74,19 +77,20 @@ rprel prel_src pre_inl 1k
 roseli osell_src osel_inl 1k
 xholdl coll shr shr_b shr_e shs shs_b shs_e vcm clamp outrl inrl outsl insl vdd 0 dsh
 xdriverl pre_inl osel_inl prel pre_bl trackl osell osel_bl vdd 0 seldrv
-xbufferl inrl insl outrl outsl vcm busr buss prel pre_bl trackl osell osel_bl vbp vdd 0 colbuf
+xbufferl inrl insl outrl outsl vcm busr buss prel pre_bl trackl osell osel_bl shr_b vbp vdd 0 colbuf
 
-* neighbour column: the same level every row, drives the bus in the
-* half-clock before the live read, so every read starts from the same bus
+* neighbour column: the same level every row, drives the bus for a microsecond
+* before the live read. It stands for the 639 reads between two reads of the
+* live column, so no bus level is left over from the live column's last row.
 vcoln coln_src 0 {neighbour}
 xrcoln coln_src coln 0 sky130_fd_pr__res_high_po_0p35 l=10
-vpren pren_src 0 pulse(0 {vdd} {tread} 1n 1n {2*half-1n} {tline})
-voseln oseln_src 0 pulse(0 {vdd} {tread+half} 1n 1n {half-1n} {tline})
+vpren pren_src 0 pulse(0 {vdd} {tread-1u} 1n 1n {1u+2*half-1n} {tline})
+voseln oseln_src 0 pulse(0 {vdd} {tread-0.9u} 1n 1n {0.9u+half-1n} {tline})
 rpren pren_src pre_inn 1k
 roseln oseln_src osel_inn 1k
 xholdn coln shr shr_b shr_e shs shs_b shs_e vcm clamp outrn inrn outsn insn vdd 0 dsh
 xdrivern pre_inn osel_inn pren pre_bn trackn oseln osel_bn vdd 0 seldrv
-xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn trackn oseln osel_bn vbp vdd 0 colbuf
+xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn trackn oseln osel_bn shr_b vbp vdd 0 colbuf
 
 * bus lines with the next stage
 .include $ROOT/circuits/bus.spice

@@ -64,7 +64,7 @@ rprel prel_src pre_inl 1k
 roseli oselio_src osel_inl 1k
 xholdl coll shr shr_b shr_e shs shs_b shs_e vcm clampl outrl inrl outsl insl vdd 0 dsh
 xdriverl pre_inl osel_inl prel pre_bl trackl osell osel_bl vdd 0 seldrv
-xbufferl inrl insl outrl outsl vcm busr buss prel pre_bl trackl osell osel_bl vbp vdd 0 colbuf
+xbufferl inrl insl outrl outsl vcm busr buss prel pre_bl trackl osell osel_bl shr_b vbp vdd 0 colbuf
 
 * neighbour column: drives the bus in the half-clock before
 vcoln coln_src 0 pwl(0 {next_r} 0.5u {next_r} {0.5u+10n} {next_s})
@@ -75,7 +75,7 @@ rpren pren_src pre_inn 1k
 roseln oseln_src osel_inn 1k
 xholdn coln shr shr_b shr_e shs shs_b shs_e vcm clampn outrn inrn outsn insn vdd 0 dsh
 xdrivern pre_inn osel_inn pren pre_bn trackn oseln osel_bn vdd 0 seldrv
-xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn trackn oseln osel_bn vbp vdd 0 colbuf
+xbuffern inrn insn outrn outsn vcm busr buss pren pre_bn trackn oseln osel_bn shr_b vbp vdd 0 colbuf
 
 * following column: wakes during the live half-clock and takes the bus at the sample instant
 * It holds the levels that the bus came from, so any overlap of its output
@@ -88,7 +88,7 @@ rpref pref_src pre_inf 1k
 roself oself_src osel_inf 1k
 xholdf colf shr shr_b shr_e shs shs_b shs_e vcm clampn outrf inrf outsf insf vdd 0 dsh
 xdriverf pre_inf osel_inf pref pre_bf trackf oself osel_bf vdd 0 seldrv
-xbufferf inrf insf outrf outsf vcm busr buss pref pre_bf trackf oself osel_bf vbp vdd 0 colbuf
+xbufferf inrf insf outrf outsf vcm busr buss pref pre_bf trackf oself osel_bf shr_b vbp vdd 0 colbuf
 
 * bus lines with the next stage
 .include $ROOT/circuits/bus.spice

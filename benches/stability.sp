@@ -22,7 +22,7 @@ rcol col_src col 10k
 xhold col 0 vdd 0 0 vdd 0 vcm vbp loopr inr loops ins vdd 0 dsh
 
 * buffer pair
-xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd 0 colbuf
+xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b vdd vbp vdd 0 colbuf
 
 * Each buffer's own reference floats on its capacitor while the pair is
 * awake, so very large inductors hold it at vcm for the operating point.

@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias iref track vbn_ctia vbn_col vbp vcmref vdd vss
+.subckt bias iref refresh vbn_ctia vbn_col vbp vcmref vdd vss
 
 * reference diode
 xm1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
@@ -56,12 +56,12 @@ xm12 vss vbn_ctia vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=5.8 as=5.8 pd=21.
 xr3 vdd divider vss sky130_fd_pr__res_high_po_0p35 l=3100
 xr2 divider vss vss sky130_fd_pr__res_high_po_0p35 l=500
 
-* Track the divider while track is high, then hold it through the row.
-* Drive track with the CTIA reset, so the reference is held from the release
+* Follow the divider while refresh is high, then hold it through the row.
+* Drive refresh with the CTIA reset, so the reference is held from the release
 * through both sample openings and the scan, and a supply step in that time
 * cannot reach vcm. The switch's charge moves the held level by about 0.1 mV
 * at the release, 3 us before the reset opening, so it is the same for both.
-xm2 divider track vcmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
+xm2 divider refresh vcmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xc1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

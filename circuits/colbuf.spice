@@ -1,6 +1,6 @@
 * ascolgate column buffer pair
 
-.subckt colbuf inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd vss
+.subckt colbuf inr ins outr outs vcm busr buss pre pre_b track osel osel_b shr_b vbp vdd vss
 
 * switched tail branch
 xmref tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -97,14 +97,21 @@ xmgr yr pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 p
 * reset buffer: counter-charge on both inputs
 * A NAND of pre and the tail node returns the input devices' gate charge
 * through a small capacitor on each input, falling only once the tail is up.
-xmcountrp counterr comr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
-xmcountrq counterr pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmcountrp counterr comr vcntr vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xmcountrq counterr pre vcntr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmcountrn counterr comr countr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * as long as the input devices, so its threshold tracks theirs
 xmcountrm countr pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xcountinr inr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcountrefr refr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * about 0.1 pF each, the gate charge over vdd
+* The counter-charge swings from a rail held through the row, so that a supply
+* step between the two sample openings does not enter the difference. The
+* rail follows vdd through the reset and while the pair is awake.
+xmvcr vcntr shr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmvkr vcntr park vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmvcapr vss vcntr vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=6 as=6 pd=24.6 ps=24.6
+* about 0.4 pF, holds the rail from the reset opening to this pair's wake
 
 * reset buffer: output switch
 xmonr outr osel busr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -157,12 +164,15 @@ xmks stacks park vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.5 as=0.5 pd=
 xmgs ys pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 
 * signal buffer: counter-charge on both inputs
-xmcountsp counters coms vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
-xmcountsq counters pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmcountsp counters coms vcnts vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xmcountsq counters pre vcnts vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmcountsn counters coms counts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xmcountsm counts pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xcountins ins counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcountrefs refs counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xmvcs vcnts shr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmvks vcnts park vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmvcaps vss vcnts vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=6 as=6 pd=24.6 ps=24.6
 
 * signal buffer: output switch
 xmons outs osel buss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=2.4 as=2.4 pd=9.2 ps=9.2

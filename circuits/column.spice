@@ -22,7 +22,7 @@ xsource col vbn_col vss colsrc
 * The clamp takes its reference from the pair's bias line, vbp.
 xhold col shr shr_b shr_e shs shs_b shs_e vcm vbp outr inr outs ins vdd vss dsh
 xdriver pre_in osel_in pre pre_b track osel osel_b vdd vss seldrv
-xbuffer inr ins outr outs vcm tapr taps pre pre_b track osel osel_b vbp vdd vss colbuf
+xbuffer inr ins outr outs vcm tapr taps pre pre_b track osel osel_b shr_b vbp vdd vss colbuf
 
 * bus taps, 40 um of metal3 each
 rtapr tapr busr sky130_fd_pr__res_generic_m3 w=0.3 l=40

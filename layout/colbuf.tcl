@@ -23,7 +23,8 @@ set track_index {
     vcm 16
     refr 17 refs 17
     vss 18
-    track 19
+    track 19 vcntr 19 vcnts 19
+    shr_b 11
     earlyr 12 earlys 12
 }
 
@@ -43,8 +44,8 @@ set buffer {
     {gap 2.0}
     {xmtail% p 10 0.5 6 com% pbias vdd vdd body}
     {xmg% p 0.42 0.15 1 y% pre vdd vdd {}}
-    {xmcount%p p 4 1 1 counter% com% vdd vdd {}}
-    {xmcount%q p 1 0.15 1 counter% pre vdd vdd {}}
+    {xmcount%p p 4 1 1 counter% com% vcnt% vdd {}}
+    {xmcount%q p 1 0.15 1 counter% pre vcnt% vdd {}}
     {xmop% p 16 0.15 1 out% osel_b bus% vdd {}}
     {gap 1.2}
     {xmon% n 4 0.15 1 out% osel bus% vss {}}
@@ -59,6 +60,11 @@ set buffer {
     {xmk% n 0.84 0.15 1 stack% park vss vss {}}
     {xmmil%n n 2 0.15 1 x% pre mill% vss {}}
     {xmsh% n 0.42 0.15 1 mill% park out% vss {}}
+    {xmvcap% n 10 2 2 vss vcnt% vss vss {}}
+    {gap 1.2}
+    {xmvc% p 2 0.15 1 vcnt% shr_b vdd vdd body}
+    {xmvk% p 2 0.15 1 vcnt% park vdd vdd {}}
+    {gap 1.2}
     {xrz% res 0.35 0.6 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% track vcm vss {}}
     {gap 1.2}
@@ -107,7 +113,7 @@ set pair_rows {
 }
 
 # Ports, labelled on metal
-set port_names {inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd vss}
+set port_names {inr ins outr outs vcm busr buss pre pre_b track osel osel_b shr_b vbp vdd vss}
 
 # ---------------------------------------------------------------------------
 

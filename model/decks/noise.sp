@@ -62,7 +62,7 @@ vtrack_off track_off 0 {vdd}
 vosel_off osel_off 0 0
 vosel_b_off osel_b_off 0 {vdd}
 xhold col shr shr_b shr_e shs shs_b shs_e vcm clamp outr inr outs ins vdd 0 dsh
-xgated inr ins outr outs vcm busr_idle buss_idle pre_off pre_b_off track_off osel_off osel_b_off vbp vdd 0 colbuf
+xgated inr ins outr outs vcm busr_idle buss_idle pre_off pre_b_off track_off osel_off osel_b_off shr_b vbp vdd 0 colbuf
 xbusr_idle busr_idle 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbuss_idle buss_idle 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -79,7 +79,7 @@ vtrack track 0 0
 vosel osel 0 {vdd}
 vosel_b osel_b 0 0
 xhold_read col_idle open open_b open open open_b open vcm clamp read_outr read_inr read_outs read_ins vdd 0 dsh
-xbuffer read_inr read_ins read_outr read_outs vcm busr buss pre pre_b track osel osel_b vbp vdd 0 colbuf
+xbuffer read_inr read_ins read_outr read_outs vcm busr buss pre pre_b track osel osel_b open_b vbp vdd 0 colbuf
 * Hold inductors of 1e14 H put their tank with the hold capacitor near 0.01 Hz,
 * below the 1 Hz bound of the integration.
 lr read_outr held_r 1e14

@@ -48,7 +48,7 @@ vosel osel_src 0 pwl(0 0 {start+half} 0 {start+half+edge} {vdd} {start+2*half} {
 rpre pre_src pre_in 1k
 rosel osel_src osel_in 1k
 xdriver pre_in osel_in pre pre_b track osel osel_b vdd 0 seldrv
-xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd 0 colbuf
+xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b shr_b vbp vdd 0 colbuf
 
 * bus lines with the next stage
 xbusr busr busr_far 0 busline

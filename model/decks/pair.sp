@@ -57,7 +57,7 @@ vosel osel_src 0 pwl(0 0 {start+half} 0 {start+half+edge} {vdd*read} {start+half
 rpre pre_src pre_in 1k
 rosel osel_src osel_in 1k
 xdriver pre_in osel_in pre pre_b track osel osel_b vdd 0 seldrv
-xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b vbp vdd_pair 0 colbuf
+xbuffer inr ins outr outs vcm busr buss pre pre_b track osel osel_b shr_b vbp vdd_pair 0 colbuf
 
 * bus lines start at the other branch's level, so the 0.2 and 0.7 V read
 * steps each line by 0.5 V, one up and one down
