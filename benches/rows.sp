@@ -10,7 +10,7 @@ buffer pair memory over rows of continuous scanning
 .param tsopen = {tropen + tint}
 .param tsclose = {tsopen - 8u}
 .param tline = {tsopen + 640*half}
-.param tread = {tsopen + 0.3u}
+.param tread = {tsopen + 1.5u}
 .param tstop = {3*tline + tread + 4*half}
 
 * column levels: reset 0.2 V every row, then the signal of each row

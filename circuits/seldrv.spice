@@ -35,10 +35,9 @@ xmtn2 track pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd
 * hold back the rising edge of osel
 * The next column's osel rises on the clock edge at which the live one falls.
 * Its switch must stay open until the live sample instant, so the rise waits
-* about a nanosecond behind a weak pull-down and then ramps slowly (below).
-* The fall still goes straight through.
+* 2 to 4 ns behind a weak pull-down. The fall still goes straight through.
 xmhp hold osel_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmhn hold osel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xmhn hold osel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.25 as=0.25 pd=2 ps=2
 * the pre delay's capacitor, so the two delays track over the corners
 xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xmgp ready hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -51,18 +50,15 @@ xmob osel_b osel_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=1.5 as=1.5 pd=6
 * long channel, 1 to 2 ns edges into the two wide pfet gates of the output switches
 xmobr osel_b ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 * only holds osel_b high while ready is low
-xmobn osel_b ready stack_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
-xmobm stack_b osel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
-* weak, so the output switches turn on over several ns (see xmosp)
+xmobn osel_b ready stack_b vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmobm stack_b osel_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* doubled, so the stack keeps the edge of a single device
 xmop osel_n osel_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmopr osel_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xmon osel_n ready stack_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.5 as=0.5 pd=2.84 ps=2.84
 xmonm stack_n osel_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.5 as=0.5 pd=2.84 ps=2.84
 * slow, so osel_n and osel_b change together and osel does not overshoot
-* Turn the output switches on slowly. A 1 ns edge joined the held output to a
-* bus 0.5 V away before the pull-up could answer, and the inverting input fell
-* to -0.2 V at ss and -20 C.
-xmosp osel osel_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.25 as=0.25 pd=2 ps=2
+xmosp osel osel_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmosn osel osel_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
 * the weakest device here sets the 1 ns fall of osel, which ends the sample
 

@@ -10,9 +10,9 @@ set track_half 0.085
 set track_index {
     pbias 0 vdd 1 osel_b 2
     outr 3 outs 3 millgate 3
-    osel 4 inr 4 ins 4
+    osel 4
     busr 5 buss 5 tail 5
-    pre 6 pre_b 7 park 8
+    pre 6 pre_b 7 inr 7 ins 7 park 8
     xr 9 xs 9 nbias 9
     yr 10 ys 10 vbp 10
     comr 11 coms 11
@@ -62,8 +62,8 @@ set buffer {
     {xmsh% n 0.42 0.15 1 mill% park out% vss {}}
     {xmvcap% n 10 2 2 vss vcnt% vss vss {}}
     {gap 1.2}
-    {xmvc% p 2 0.15 1 vcnt% shr_b vdd vdd body}
-    {xmvk% p 2 0.15 1 vcnt% park vdd vdd {}}
+    {xmvc% p 2 1 1 vcnt% shr_b vdd vdd body}
+    {xmvk% p 2 1 1 vcnt% park vdd vdd {}}
     {gap 1.2}
     {xrz% res 0.35 0.6 1 mill% z% {} vss {}}
     {xmref% n 0.42 0.15 1 ref% track vcm vss {}}
@@ -574,6 +574,13 @@ foreach side {r s} direction {-1 1} edge [list $strip_top $strip_bottom] {
     set capacitor [expr {$end + $direction * $group_gap}]
     set end [mim_group xcref$side ref$side vss $hold_unit $capacitor $direction]
     mim_island ref$side $end $direction [expr {($strip_top + $strip_bottom) / 2.0}]
+}
+
+# Run pre alongside both inputs, so that no bus track lies next to an input
+foreach net {inr ins} {
+    set heights [dict get $track_points $net]
+    dict lappend track_points pre [expr {[tcl::mathfunc::min {*}$heights] - 1.0}]
+    dict lappend track_points pre [expr {[tcl::mathfunc::max {*}$heights] + 1.0}]
 }
 
 # Tracks
