@@ -35,9 +35,9 @@ xmtn2 track pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd
 * hold back the rising edge of osel
 * The next column's osel rises on the clock edge at which the live one falls.
 * Its switch must stay open until the live sample instant, so the rise waits
-* 2 to 4 ns behind a weak pull-down. The fall still goes straight through.
+* 1 to 2 ns behind a weak pull-down. The fall still goes straight through.
 xmhp hold osel_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmhn hold osel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.25 as=0.25 pd=2 ps=2
+xmhn hold osel_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
 * the pre delay's capacitor, so the two delays track over the corners
 xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xmgp ready hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any design work, by reading and
 hand calculation against the specification, and a second review of the plan
 added four cases. The first cut, with every binding row met on the schematic,
 was then reviewed with short schematic runs at five corners, ahead of a
-low-power ``vcm`` source and the drawing of ``colbuf``. Each finding below gives the case that failed, its
+low-power ``vcm`` source and the drawing of ``colbuf``, and the signed-off
+channel once more before it went beyond the specification. Each finding below gives the case that failed, its
 severity, the fix that the design carries, and the run that covers it. A
 finding whose run is not built yet names its row in ``signoff/pending``.
 
@@ -216,6 +217,67 @@ Review of the first cut
        wide (13.5 x 24.4 um and 13.5 x 26 um), in the schematic too, which
        keeps Magic's MIM spacing (capm.11) to the next column's strip.
      - LVS of ``colbuf``; ``stability`` and ``settle`` on the units
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was reviewed before going beyond the specification,
+with short schematic runs at tt: one column read in four rows, and a supply
+step between the two sample openings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - The output remembers the previous row: the Miller plate floats while
+       the pair is off and carries the last row, a bright read after a dark
+       row is 3.7 mV off, and the inverting input dips to -0.5 V at the wake.
+     - The Miller plate is tied to the output while the pair is off, the
+       references open on their own ``track`` line before the tail, the
+       signal branch samples through the CTIA reset, and a copy of the wake
+       branch holds the pull-up control until the tail is up.
+     - ``rows`` (own rows ``row_memory`` and ``input_floor``, every corner,
+       extracted pair); the planted fault ``miller_plate_floating``
+   * - W2
+     - serious
+     - The line power leaves out the ten sequencers, each clocked all the
+       time.
+     - Each bank's clock stops outside its own scan (the kit's clock gate).
+       The flow reports the logic's power with the scan's own activity, and
+       the model counts it.
+     - ``logic`` (stopped-bank start), ``flow`` (``scan_power_mw``,
+       ``stopped_power_mw``), ``model`` (``energy_logic_pj``, ``line_power``)
+   * - W3
+     - serious
+     - A 10 mV supply step between the two sample openings moves the row's
+       difference by 0.89 mV, through ``vcm``'s reference divider.
+     - ``vcm``'s reference is held from the CTIA release through the row,
+       the counter-charge swings from a rail held through the row, and the
+       pixel follower's drain is cascoded.
+     - ``supply_step`` (own row, every corner); the planted fault
+       ``vcm_reference_follows_supply``
+   * - W4
+     - serious (plan)
+     - The line of the power budget was 128 us with two pairs awake
+       throughout, and left the logic out.
+     - The line is the row's sampling and integration as the chain times
+       them plus 640 half-clocks, lines back to back. The model prints each
+       term of the energy a read.
+     - ``model`` (``energy_*_pj``, ``read_energy_pj``)
+   * - W5
+     - minor
+     - ``bias_current``, ``vcm_shift`` and ``line_power`` were met with almost
+       no margin.
+     - A 2 uA reference with stacked mirrors and a leaner ``vcm`` source.
+       The README marks every row with less than 20 % margin.
+     - ``power`` (``bias_ua``), ``vcm_shift``, ``model``
 
 Changes to the plan
 -------------------

@@ -353,3 +353,152 @@ logic bench gave no figure and the fault could not be counted as caught. The
 reset test now judges only unknown outputs and stops only when no column
 takes the bus. Under the slip the logic bench then prints 12 failures and no
 unknown outputs.
+
+Miller plate carrying the previous row
+--------------------------------------
+
+The Miller capacitor's floating plate kept the first stage's level from the
+last gate-off, so each wake began from the previous row's output. With the
+rows bench (one column read in four rows, 107.4 us apart) on the schematic
+of commit ``8c24d11`` at tt, the signal input dipped to -0.456 V at the wake
+of a bright read after a dark row. A switch (``xmshr``, ``xmshs``, gated by
+``park``) now ties the plate to the output while the pair is off, so the
+capacitor holds no charge from one read to the next and still floats with
+the sample. The reference switches also open on their own ``track`` line
+from ``seldrv``, a few ns before the tail turns on. An nfet alone serves as
+the tie: the complementary pfet changed no figure at any corner.
+
+Signal sample starting from the previous row's signal
+-----------------------------------------------------
+
+With the Miller plate tied, the rows bench still found 1.26 mV (ss_cold) and
+1.74 mV (ss_hot) between a bright read after a bright row and after a dark
+row on the schematic. The signal plate started its 8 us window from the
+previous row's signal, and at the high resistor and capacitor corners the
+sampling time constant (about 1.4 us) leaves e^-5.7 of a 0.5 V step. The
+signal branch now samples through the CTIA reset as well (``shs`` and
+``shs_e`` closed with ``shr``), so each row's signal sample starts from its
+own reset level. The residual is then a gain error of the row itself, and the
+memory fell to 0.02 mV or less at the four corners on the schematic.
+
+Output stage without a pull-up at the wake
+------------------------------------------
+
+With the Miller plate tied to the output, the signal input of a bright read
+still fell to -0.28 V at ss_cold on the schematic. Joining the pulled-down
+first-stage output to the Miller plate lowered the output by about 0.16 V,
+and when the tail came up the first stage drove ``xs`` down with no pull-up
+to oppose it: the pull-up control (``ys``) is fed from the diode side of the
+first stage and came on about 15 ns after the tail. Through the Miller
+capacitor the output and the held input followed ``xs`` down. A copy of the
+wake branch (``xmer``, ``xmes``, 30 uA) now holds the pull-up control at its
+quiescent level from the wake until the tail node is up, and the lowest input
+at the wake is above -0.07 V at the four corners on the schematic.
+
+Slower output-select edge tried against the bus dip
+---------------------------------------------------
+
+With a bus line 0.5 V below the held output, closing the output switch pulls
+the output and the inverting input down before the pull-up can answer
+(-0.20 V at ss_cold on the schematic). A weaker driver that turned the
+output switches on over several ns lifted that to -0.16 V on the schematic,
+but on the extracted pair the extra wiring on ``osel`` stretched the edge,
+and the settling script refused the run: the wake measured 112 ns against a
+half-clock of 85 ns. The select driver keeps its first output-select drive.
+On the extracted pair the dip is -0.15 V or above (rows bench at the four
+corners, commit ``e6c7550``).
+
+Rows bench read its neighbour before the signal opening
+-------------------------------------------------------
+
+The first rows bench let the neighbour column drive the bus for a
+microsecond before the live read, to stand for the 639 reads between two
+reads of one column, but it started that read 0.7 us before the signal
+opening. The neighbour's pair woke with its signal branch still sampling,
+and its output ran down to 0.02 V. The reads now start 1.5 us after the
+signal opening.
+
+Bus line coupled into the held input
+------------------------------------
+
+On the extracted pair the rows bench found 1.3 to 1.6 mV of row memory,
+though the schematic gave 0.02 mV. The inputs' metal1 tracks ran next to
+the bus line's track (4.9 fF from ``buss`` to ``ins``), so the bus level at
+the signal opening, which was the last read of the previous line, was
+sampled into the signal input. The input tracks now share the ``pre_b``
+column with nothing beside them, and ``pre`` runs alongside them as a quiet
+neighbour. The row memory fell to 0.26 mV at the worst corner (ff_hot).
+
+Counter-charge swinging from the supply
+---------------------------------------
+
+With ``vcm``'s reference held through the row, a 10 mV supply step between
+the two sample openings still moved the row's difference by 0.53 to 0.75 mV
+(supply step bench, the four corners). The counter-charge NAND pulled its
+node to ``vdd`` while the pair was off, so each held input carried the
+counter capacitor's share (about 0.05) of the supply at its own opening. The
+NAND now pulls up from a rail of its own (``vcntr``, ``vcnts``) that follows
+``vdd`` through the reset (``shr_b`` low) and while the pair is awake
+(``park`` low), and is held on a 0.4 pF MOS capacitor between. The first
+version used 2/0.15 pfet switches, whose leakage at ff_hot carried the step
+onto the held rail within the integration (0.43 mV). At 2/1 the step moves
+the difference by 0.06 mV or less at the four corners on the extracted pair.
+
+Held reference moving with the supply
+-------------------------------------
+
+Holding ``vcm``'s reference on a capacitor did not stop it at first: the
+``vcmbuf`` input pair had its bodies on ``vdd``, so a supply step moved its
+threshold, and the tail node coupled that onto the held gate (49 uV for
+10 mV). The input pair's bodies are now on the tail.
+
+Follower drain passing the supply step
+--------------------------------------
+
+A 10 mV supply step moved the column line by 70 to 98 uV through the pixel
+follower's drain, and a longer follower barely helped (40 uV at l = 4). A
+low-Vt cascode on the follower's drain, with its gate on the input, brings
+it to 3 to 6 uV.
+
+Narrow bias diode breaking the mirror densities
+-----------------------------------------------
+
+To cut the bias current, the ``vbp`` diode was first narrowed to w = 1 at
+2.5 uA, but a 4/1 copy then carried 6.5 uA instead of 10 uA, and the CTIA
+branch ran 28 % high. Stacks of 4/1 devices now set the densities and track
+the single device within 0.5 %.
+
+Held reference at 0 V in static benches
+---------------------------------------
+
+With its refresh line low at the operating point, the held reference and
+``vcm`` came out near 0 V in the benches that run no CTIA reset. The noise,
+pixel and model noise benches tie ``refresh`` to ``vdd``.
+
+Smaller ``vcm`` sink
+--------------------
+
+A 2.5 um sink in the leaner ``vcmbuf`` could not hold the 150 uA case of the
+``vcm`` loop bench at ss_hot, which then found no crossover. It is 3.2 um.
+
+Sequencer clock enable that saw only a rise
+-------------------------------------------
+
+The first clock-gate enable, ``line_start && !line_start_last``, never
+clocked a fall of ``line_start`` that came while the clock was stopped, so
+the next rise was lost (10 failures in the logic bench). Any change of
+``line_start`` now turns the clock on.
+
+Settling margin lost with the repairs
+-------------------------------------
+
+With the Miller plate tie, the early pull-up, the held counter-charge rail and
+the redrawn strip, the extracted pair settled within 1.95 mV at ss_cold
+(commit ``e6c7550``, against 1.53 mV before), and the error was an overshoot
+of the rising line. Taking the early pull-up out changed nothing (2.07 mV),
+and halving it neither (1.96 mV). The hold on the rising edge of ``osel``
+had been set at 2 to 4 ns. Its pull-down at l = 2 instead of 4 gives the bus
+about 2 ns more, and the settling error is 1.56 mV at ss_cold and 1.31 mV at
+ss_hot on the extracted pair. The following column in the settling bench,
+which would show any overlap of the two output switches, and the glitch
+bench stay as they were.

@@ -205,30 +205,26 @@ foreach row $rows {
 }
 note "[llength $binding] binding rows, [llength $stretch] stretch rows"
 
-# Line power terms from the model's typical run
-set model_log build/signoff/ascolgate/spec/model/tt/model_h2.log
+# Line energy terms from the model's typical run, one line a term
+set model_log build/signoff/ascolgate/spec/model/tt/command.log
 set terms {}
 set ctia_row ""
+set energy ""
+set line_mw ""
 foreach line [split [read_text $model_log] "\n"] {
-    if {[regexp {^model:\s+(bias and vcm, 10 banks|column sources|clamp tails|active pairs, two|gated pairs|line)\s+([0-9.]+) mA} $line -> term current]} {
-        lappend terms $term $current
+    if {[regexp {^model:   (.+?)\s{2,}([0-9.]+) pJ a read, ([0-9.]+) mW$} $line -> term pj mw]} {
+        if {$term eq "line"} {
+            set energy $pj
+            set line_mw $mw
+        } else {
+            lappend terms [list $term $pj $mw]
+        }
     } elseif {[regexp {^model: CTIAs of a 640-pixel row, apart: ([0-9.]+) mW} $line -> power]} {
         set ctia_row $power
     }
 }
-if {[llength $terms] != 12 || $ctia_row eq ""} {
-    fail "$model_log: line power terms not found"
-}
-set model_figures [dict create]
-foreach item [dict get $values ascolgate line_power] {
-    dict set model_figures line_power_mw [lindex $item 1]
-}
-set energy ""
-foreach line [split [read_text $model_log] "\n"] {
-    regexp {^read_energy_pj = ([0-9.eE+-]+)} $line -> energy
-}
-if {$energy eq ""} {
-    fail "$model_log: no read_energy_pj"
+if {[llength $terms] != 6 || $ctia_row eq "" || $energy eq ""} {
+    fail "$model_log: line energy terms not found"
 }
 
 # Write the document
@@ -251,9 +247,10 @@ proc table {headings rows} {
 set out [read_text doc/datasheet.in.rst]
 set headings {Row Limit {Worst figure} At Source Status}
 set power_rows {}
-foreach {term current} $terms {
-    lappend power_rows [list $term $current]
+foreach term $terms {
+    lappend power_rows $term
 }
+lappend power_rows [list "line, every term" $energy $line_mw]
 set not_met {}
 foreach key [lsort [dict keys $pending]] {
     lappend not_met [list "``$key``" [dict get $pending $key]]
@@ -262,9 +259,9 @@ set fields [dict create \
     @RUN@ $run \
     @BINDING@ [table $headings $binding] \
     @STRETCH@ [table $headings $stretch] \
-    @POWER@ [table {Term {Current (mA)}} $power_rows] \
-    @LINE_MW@ [figure [dict get $model_figures line_power_mw]] \
-    @ENERGY_PJ@ [figure $energy] \
+    @POWER@ [table {Term {Energy a read (pJ)} {Line power (mW)}} $power_rows] \
+    @LINE_MW@ $line_mw \
+    @ENERGY_PJ@ $energy \
     @CTIA_MW@ $ctia_row \
     @NOT_MET@ [table {Item Reason} $not_met]]
 foreach {field value} $fields {
