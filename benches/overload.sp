@@ -47,11 +47,12 @@ vrst_b rst_b_src 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
 vshr_e shr_e_src 0 pwl(0 {vdd} {tropen} {vdd} {tropen+edge} 0)
 vshr shr_src 0 pwl(0 {vdd} {tropen+20n} {vdd} {tropen+20n+edge} 0)
 vshr_b shr_b_src 0 pwl(0 0 {tropen+20n} 0 {tropen+20n+edge} {vdd})
-* The signal branch samples through the reset too, so that its sample starts
-* from the row's own reset level and not from the previous row's signal.
-vshs_e shs_e_src 0 pwl(0 {vdd} {tropen} {vdd} {tropen+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsopen+edge} 0)
-vshs shs_src 0 pwl(0 {vdd} {tropen+20n} {vdd} {tropen+20n+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
-vshs_b shs_b_src 0 pwl(0 0 {tropen+20n} 0 {tropen+20n+edge} {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
+* The signal branch samples through the CTIA reset too and opens at the
+* release, so that its sample starts from the row's own reset level and not
+* from the previous row's signal.
+vshs_e shs_e_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsopen+edge} 0)
+vshs shs_src 0 pwl(0 {vdd} {trelease+20n} {vdd} {trelease+20n+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
+vshs_b shs_b_src 0 pwl(0 0 {trelease+20n} 0 {trelease+20n+edge} {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
 vsel sel_src 0 {vdd}
 vhg hg_src 0 {vdd}
 vhg_b hg_b_src 0 0
@@ -118,7 +119,7 @@ foreach factor 1 10 100 1000
   let t_reset = -1
   let t_signal = -1
   meas tran t_reset when v(shr_e)=v(half) fall=1
-  meas tran t_signal when v(shs_e)=v(half) fall=1
+  meas tran t_signal when v(shs_e)=v(half) fall=2
   if (t_reset < 0) | (t_signal < 0)
     echo "error: $factor x: no sample phase"
     quit 1

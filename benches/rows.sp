@@ -46,13 +46,14 @@ rrst rst_src rst 100
 vshr_e shr_e_src 0 pulse({vdd} 0 {tropen} {edge} {edge} {tline-tropen-2*edge} {tline})
 vshr shr_src 0 pulse({vdd} 0 {tropen+20n} {edge} {edge} {tline-tropen-20n-2*edge} {tline})
 vshr_b shr_b_src 0 pulse(0 {vdd} {tropen+20n} {edge} {edge} {tline-tropen-20n-2*edge} {tline})
-* The signal branch also samples through the reset, so each row's signal
-* sample starts from that row's reset level and not from the last row's signal.
-vshs_e shs_e_src 0 pwl(0 {vdd} {tropen} {vdd} {tropen+edge} 0 {tsclose} 0 {tsclose+edge} {vdd}
+* The signal branch also samples through the CTIA reset and opens at the
+* release, so each row's signal sample starts from that row's reset level and
+* not from the last row's signal.
+vshs_e shs_e_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0 {tsclose} 0 {tsclose+edge} {vdd}
 + {tsopen} {vdd} {tsopen+edge} 0 {tline-edge} 0 {tline} {vdd} r=0)
-vshs shs_src 0 pwl(0 {vdd} {tropen+20n} {vdd} {tropen+20n+edge} 0 {tsclose} 0 {tsclose+edge} {vdd}
+vshs shs_src 0 pwl(0 {vdd} {trelease+20n} {vdd} {trelease+20n+edge} 0 {tsclose} 0 {tsclose+edge} {vdd}
 + {tsopen+20n} {vdd} {tsopen+20n+edge} 0 {tline-edge} 0 {tline} {vdd} r=0)
-vshs_b shs_b_src 0 pwl(0 0 {tropen+20n} 0 {tropen+20n+edge} {vdd} {tsclose} {vdd} {tsclose+edge} 0
+vshs_b shs_b_src 0 pwl(0 0 {trelease+20n} 0 {trelease+20n+edge} {vdd} {tsclose} {vdd} {tsclose+edge} 0
 + {tsopen+20n} 0 {tsopen+20n+edge} {vdd} {tline-edge} {vdd} {tline} 0 r=0)
 rshr_e shr_e_src shr_e 100
 rshr shr_src shr 100

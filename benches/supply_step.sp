@@ -37,9 +37,12 @@ vrst_b rst_b_src 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
 vshr_e shr_e_src 0 pwl(0 {vdd} {tropen} {vdd} {tropen+edge} 0)
 vshr shr_src 0 pwl(0 {vdd} {tropen+20n} {vdd} {tropen+20n+edge} 0)
 vshr_b shr_b_src 0 pwl(0 0 {tropen+20n} 0 {tropen+20n+edge} {vdd})
-vshs_e shs_e_src 0 pwl(0 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsopen+edge} 0)
-vshs shs_src 0 pwl(0 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
-vshs_b shs_b_src 0 pwl(0 {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
+* The signal branch samples through the CTIA reset too and opens at the
+* release, so that its sample starts from the row's own reset level and not
+* from the previous row's signal.
+vshs_e shs_e_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsopen+edge} 0)
+vshs shs_src 0 pwl(0 {vdd} {trelease+20n} {vdd} {trelease+20n+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
+vshs_b shs_b_src 0 pwl(0 0 {trelease+20n} 0 {trelease+20n+edge} {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
 vhigh high_src 0 {vdd}
 vlow low_src 0 0
 
@@ -134,11 +137,11 @@ foreach copy xflat xup xdown
   meas tran vr find v({$copy}.busr) at=t_sample
   meas tran vs find v({$copy}.buss) at=t_sample
   meas tran vcm_reset find v({$copy}.vcm) when v(shr_e_src)=v(half) fall=1
-  meas tran vcm_signal find v({$copy}.vcm) when v(shs_e_src)=v(half) fall=1
+  meas tran vcm_signal find v({$copy}.vcm) when v(shs_e_src)=v(half) fall=2
   meas tran col_reset find v({$copy}.xcol.col) when v(shr_e_src)=v(half) fall=1
-  meas tran col_signal find v({$copy}.xcol.col) when v(shs_e_src)=v(half) fall=1
+  meas tran col_signal find v({$copy}.xcol.col) when v(shs_e_src)=v(half) fall=2
   meas tran amp_reset find v({$copy}.xcol.xpixel.amp_out) when v(shr_e_src)=v(half) fall=1
-  meas tran amp_signal find v({$copy}.xcol.xpixel.amp_out) when v(shs_e_src)=v(half) fall=1
+  meas tran amp_signal find v({$copy}.xcol.xpixel.amp_out) when v(shs_e_src)=v(half) fall=2
   let out_{$copy} = vs - vr
   let vcm_{$copy} = vcm_signal - vcm_reset
   let col_{$copy} = col_signal - col_reset

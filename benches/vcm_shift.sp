@@ -29,9 +29,12 @@ rref_bright vdd iref_bright 100meg
 vshr_e shr_e_src 0 pwl(0 {vdd} {tropen} {vdd} {tropen+edge} 0)
 vshr shr_src 0 pwl(0 {vdd} {tropen+20n} {vdd} {tropen+20n+edge} 0)
 vshr_b shr_b_src 0 pwl(0 0 {tropen+20n} 0 {tropen+20n+edge} {vdd})
-vshs_e shs_e_src 0 pwl(0 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsopen+edge} 0)
-vshs shs_src 0 pwl(0 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
-vshs_b shs_b_src 0 pwl(0 {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
+* The signal branch samples through the CTIA reset too and opens at the
+* release, so that its sample starts from the row's own reset level and not
+* from the previous row's signal.
+vshs_e shs_e_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen} {vdd} {tsopen+edge} 0)
+vshs shs_src 0 pwl(0 {vdd} {trelease+20n} {vdd} {trelease+20n+edge} 0 {tsclose} 0 {tsclose+edge} {vdd} {tsopen+20n} {vdd} {tsopen+20n+edge} 0)
+vshs_b shs_b_src 0 pwl(0 0 {trelease+20n} 0 {trelease+20n+edge} {vdd} {tsclose} {vdd} {tsclose+edge} 0 {tsopen+20n} 0 {tsopen+20n+edge} {vdd})
 rshr_e shr_e_src shr_e 100
 rshr shr_src shr 100
 rshr_b shr_b_src shr_b 100
@@ -81,9 +84,9 @@ reset
 run
 let half = v(supply)/2
 meas tran reset_dark find v(vcm_dark) when v(shr_e)=half fall=1
-meas tran signal_dark find v(vcm_dark) when v(shs_e)=half fall=1
+meas tran signal_dark find v(vcm_dark) when v(shs_e)=half fall=2
 meas tran reset_bright find v(vcm_bright) when v(shr_e)=half fall=1
-meas tran signal_bright find v(vcm_bright) when v(shs_e)=half fall=1
+meas tran signal_bright find v(vcm_bright) when v(shs_e)=half fall=2
 meas tran low_dark min v(vcm_dark)
 meas tran high_dark max v(vcm_dark)
 meas tran low_bright min v(vcm_bright)

@@ -33,6 +33,18 @@ off, so the scan never disturbs the bank's `vcm`. That comes from `vcmbuf`, a
 class-AB buffer of about 20 uA that supplies the sample closings of all 64
 columns of a bank.
 
+Three repairs keep one row from leaking into the next and keep the supply
+out of the row's difference. While the pair is off, its Miller capacitor's
+floating plate is tied to the output, so the capacitor holds no charge from
+one read to the next; its references open on a `track` line from `seldrv`
+before the tail turns on; and a copy of the wake branch holds the pull-up
+control until the tail is up. The signal branch samples through the CTIA
+reset as well, so each row's signal sample starts from that row's reset
+level. `vcm`'s reference is held from the CTIA release through the row, and
+the pair's counter-charge swings from a rail that is held the same way.
+Each bank's sequencer runs on the kit's clock gate and is clocked only for
+its own scan.
+
 ## Results
 
 Figures from `.ci/run` on a fresh clone of commit `5435fbc` with an empty
@@ -86,6 +98,9 @@ Verilog, Tcl 8.6, GNU make, Magic, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
 `$PDK_ROOT`, gnuplot for the plots only, and
 `signoff`, the sign-off command that judges every row of the specification.
+Every Icarus build of the sequencer reads the kit's own model of its clock
+gate (`sky130_fd_sc_hd__dlclkp_1`) from `$PDK_ROOT`, so `make build` needs it
+too.
 The project writes no checks of its own for what `signoff` judges. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
@@ -103,11 +118,11 @@ that every failing item is listed in `signoff/pending`.
 | `make pex` | extracts the drawn pair and runs the settling bench on it at tt and ss_hot |
 | `make layout-png` | redraws `doc/colbuf_layout.png` with KLayout |
 | `make build` | compiles the sequencer for d_cosim and the channel model's testbench |
-| `make model` | the model bench at typical: block runs measure the model's parameters, the model runs in Icarus against a transistor reference, and prints the agreement, the line power and the window fixed-pattern noise |
+| `make model` | the model bench at typical: block runs measure the model's parameters, the model runs in Icarus against a transistor reference, and prints the agreement, each term of the energy a read, the line power and the window fixed-pattern noise |
 | `make model-inl256`, `make model-line640` | records with the model: a 256-level linearity sweep and a 640-column line (see `doc/records.rst`) |
 | `make datasheet RUN="..."`, `make plots` | write `doc/datasheet.rst` and its plots from the last full `make signoff`, naming that run |
 | `make seqr-test`, `make seqr-reset` | the sequencer test, and its reset test, which counts unknown outputs from time 0 through a scan |
-| `make flow` | the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz, slow and fast corners, in `build/flow/` (about 5 minutes on 2 cores) |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz, slow and fast corners, in `build/flow/` (about 3.5 minutes on 2 cores); then a gate-level run of the final netlist for one bank's scan and for a stopped bank, and the power of each at the typical library with that activity. It writes `build/flow/logic_power.txt`, which must agree within 2 % with the committed `model/logic_power.txt` that the model reads, or the flow bench fails |
 
 `make test` is the test command that CI runs (`.ci/run`). Note that `signoff sim` judges a row at every corner that you ask for, so `make corners` prints the typical-only gain row as missed at the other corners, where the specification does not bind it.
 
@@ -118,9 +133,9 @@ that every failing item is listed in `signoff/pending`.
 | `circuits/` | one SPICE subcircuit a block (`ctia`, `pixsf`, `colsrc`, `dsh`, `colbuf`, `seldrv`, `bias`, `vcmbuf`), and the levels above (`pixel`, `column`, `bus`, `bank`), which benches include |
 | `layout/` | the Magic script that draws `colbuf` and the KLayout script for its picture |
 | `benches/` | plain ngspice decks, one a bench |
-| `rtl/` | the sequencer `seqr` and its d_cosim wrapper |
-| `model/` | the real-number SystemVerilog model of the channel and a 64-column bank, its testbenches, and the block decks of the model bench |
-| `flow/` | the OpenROAD flow's configuration and constraints for `seqr` |
+| `rtl/` | the sequencer `seqr` with its clock gate, and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model of the channel and a 64-column bank, its testbenches, the block decks of the model bench, and `logic_power.txt`, the sequencer's power written by `make flow` |
+| `flow/` | the OpenROAD flow's configuration and constraints for `seqr`, and the gate-level testbench and power script of its power step |
 | `scripts/` | the settling, glitch and INL measurements, run after their decks, the model, logic and flow benches, and the datasheet and plot generators |
 | `tests/` | the sequencer test and its reset test, the scripts' known-answer tests and their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`ascolgate.toml` of kind models, `colbuf.toml` of kind analog for the drawn pair), the locked limits and the pending list |
@@ -129,10 +144,4 @@ that every failing item is listed in `signoff/pending`.
 ## Open items
 
 Everything that is not met or not built yet is in `signoff/pending`, which
-`make test` prints before it runs `signoff`. The first read after a long idle
-dips the live pair's inverting input below the plan's -0.2 V. Outside the
-rows, the overload run misses the review's rule at seven of eight corners
-(no overloaded pixel reads dark, but from 10 times full scale some read
-below the 1x output), the column source
-is not saturated down to the plan's 0.06 V, and the chain's ratio misses 3 %
-in one of ten mismatch samples.
+`make test` prints before it runs `signoff`. OPEN_ITEMS_TEXT
