@@ -38,12 +38,24 @@ test: check signoff
 
 check: seqr-test seqr-reset script-test cosim-smoke
 
+# The configurations run side by side, because the faults of the models
+# configuration leave most cores idle; each one's output is printed when it
+# ends.
 signoff: build layout
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, output in $(BUILD)/signoff-$$name.log"; \
+		( signoff run $$config -j $(JOBS) > $(BUILD)/signoff-$$name.log 2>&1; \
+			echo $$? > $(BUILD)/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || status=1; \
+		cat $(BUILD)/signoff-$$name.log; \
+		[ "$$(cat $(BUILD)/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # Run the whole channel at typical

@@ -376,10 +376,15 @@ With the Miller plate tied, the rows bench still found 1.26 mV (ss_cold) and
 row on the schematic. The signal plate started its 8 us window from the
 previous row's signal, and at the high resistor and capacitor corners the
 sampling time constant (about 1.4 us) leaves e^-5.7 of a 0.5 V step. The
-signal branch now samples through the CTIA reset as well (``shs`` and
-``shs_e`` closed with ``shr``), so each row's signal sample starts from its
-own reset level. The residual is then a gain error of the row itself, and the
-memory fell to 0.02 mV or less at the four corners on the schematic.
+signal branch now samples through the CTIA reset as well, so each row's
+signal sample starts from its own reset level. The residual is then a gain
+error of the row itself, and the memory fell to 0.02 mV or less at the four
+corners on the schematic. The signal branch first opened with the reset
+branch, 3 us after the release. In those 3 us the column already ramps, and
+the 64 signal branches doubled the bank's load on ``vcm`` at the reset
+opening: the ``vcm`` difference between the openings rose from 69 to 158 uV
+(ss_hot), against the row's 100 uV. The signal branch now opens at the
+release, before the ramp, and the difference is 69 uV again.
 
 Output stage without a pull-up at the wake
 ------------------------------------------
