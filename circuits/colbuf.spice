@@ -105,11 +105,13 @@ xmcountrm countr pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.
 xcountinr inr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcountrefr refr counterr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * about 0.1 pF each, the gate charge over vdd
-* The counter-charge swings from a rail held through the row, so that a supply
-* step between the two sample openings does not enter the difference. The
-* rail follows vdd through the reset and while the pair is awake.
+
+* reset buffer: held counter-charge rail
+* The rail follows vdd only through the reset and while the pair is awake, so a
+* supply step between the two sample openings does not enter the difference.
 xmvcr vcntr shr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmvkr vcntr park vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* long, so the held rail does not leak toward a moved supply at ff and 85 C
 xmvcapr vss vcntr vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=6 as=6 pd=24.6 ps=24.6
 * about 0.4 pF, holds the rail from the reset opening to this pair's wake
 
@@ -170,6 +172,8 @@ xmcountsn counters coms counts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.25 
 xmcountsm counts pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.25 as=0.25 pd=2 ps=2
 xcountins ins counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcountrefs refs counters sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* signal buffer: held counter-charge rail
 xmvcs vcnts shr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmvks vcnts park vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmvcaps vss vcnts vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=6 as=6 pd=24.6 ps=24.6
