@@ -18,17 +18,21 @@ them with ``make range``, ``make wake`` and ``make wake-time``, which call:
 
 .. code-block:: sh
 
-   signoff sim benches/records.toml range --corner tt,ss_cold,ss_hot,ff_hot --samples 0
-   signoff sim benches/records.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0
-   signoff sim benches/records.toml wake_time --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0
+   signoff sim benches/records.toml range --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8
+   signoff sim benches/records.toml wake --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8
+   signoff sim benches/records.toml wake_time --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 8
 
-All results below are from the schematic, with the kit's corners as
-``signoff/ascolgate.limits.toml`` defines them and the crossing corners as
-``benches/records.toml`` defines them. The range, wake and bias-up tables
-were made on the repaired pair of commit ``339c5e4`` (each buffer on its own
-sampled reference, the Miller path switched at gate-off, input pairs of
-60/0.5), with ``JOBS=3`` and ``JOBS=4``.
-The skew table names its own run.
+The range, wake and bias-up results below are from the schematic, with the
+kit's corners as ``signoff/ascolgate.limits.toml`` defines them and the
+crossing corners as ``benches/records.toml`` defines them. The range and
+wake tables are from ``make range`` and ``make wake`` on the circuits of
+commit ``f0a0e71``, with the default ``JOBS=8``, and both runs ended with
+status 0. That pair samples its own reference for each buffer and opens it
+on the ``track`` line before the tail turns on, ties the Miller plate to the
+output while it is off, holds the pull-up control from the wake until the
+tail is up, and swings the counter-charge from a rail held through the row.
+The bias-up table was not run again and still quotes the pair of commit
+``339c5e4``. The skew table names its own run.
 
 Output range
 ------------
@@ -58,40 +62,43 @@ few millivolts.
      - ``range_error_mv``
      - ``range_spread_mv``
    * - tt
-     - -1.6
-     - -1.5
-     - -1.4
-     - 1.8
-     - 0.4
-   * - ss_cold
-     - -1.2
-     - -0.2
-     - -8.7
-     - 8.9
-     - 8.7
-   * - ss_hot
-     - -2.4
-     - -1.9
-     - -1.0
-     - 2.6
-     - 1.6
-   * - ff_hot
-     - -2.4
      - -2.2
      - -1.9
-     - 2.9
+     - -1.8
+     - 2.4
+     - 0.5
+   * - ss_cold
+     - -1.6
+     - -0.7
+     - -8.6
+     - 8.7
+     - 8.0
+   * - ss_hot
+     - -2.8
+     - -2.5
+     - -1.7
+     - 3.1
+     - 1.4
+   * - ff_hot
+     - -3.1
+     - -2.9
+     - -2.7
+     - 3.6
      - 0.9
 
-The errors are for ``busr``. The two buffers agree within 0.4 mV at every
-level and corner. From 0.13 to 0.77 V the error stays within 3 mV at every
-corner, and at tt, ss_hot and ff_hot it stays so up to 0.85 V. At ss_cold it
-falls to -7.9 mV at 0.85 V. In the pixel runs of ``doc/records.rst`` a
-full-scale column reaches 0.65 V at ss_cold, plus up to 0.05 V from the
-reset-sample delay, so that end of the range is not used there.
+The errors in the first three columns are for ``busr``, and
+``range_error_mv`` is the worst of both lines, which is ``buss`` at every
+corner. The two buffers agree within 0.1 mV at every level and corner. From
+0.13 to 0.77 V the error is -0.7 to -3.6 mV, worst at ff_hot (-3.6 mV at
+0.29 V). At tt, ss_hot and ff_hot the 0.85 V level stays within that span,
+and at ss_cold it falls to -8.6 mV. In the crossing runs (Overload and
+crossing-corner runs, section Crossing runs) a full-scale column reaches
+0.646 V at ss_cold, plus up to 0.05 V from the reset-sample delay, so that
+end of the range is not used there.
 
 Before the nfet was added beside the Miller switch's pfets, the same run
 bent at the top at ff_hot (-7.3 mV at 0.85 V), and the linearity row missed
-there (``doc/failures.rst``).
+there (see Design failures).
 
 Held difference across the wake
 -------------------------------
@@ -109,15 +116,15 @@ worst change is printed as ``wake_shift_mv``.
    * - Corner
      - ``wake_shift_mv``
    * - tt
-     - 0.31
+     - 0.55
    * - ss_cold
-     - 0.47
+     - 0.56
    * - ss_hot
-     - 0.20
+     - 0.39
    * - ff_hot
-     - 0.53
+     - 0.79
 
-The change stays below 1 mV at every corner.
+The change stays below 1 mV at every corner, largest at ff_hot.
 
 Bias-up time at wake
 --------------------
@@ -199,6 +206,11 @@ follows. In the first cut the whole supply current took 80 to 114 ns at
 every corner, because the tail node rose from ``vcm`` and the input devices
 coupled that step onto both plates of the hold capacitor.
 
+This table is from ``make wake-time`` on the circuits of commit ``339c5e4``
+and was not run again on the circuits of commit ``f0a0e71``. The early
+pull-up, the Miller plate tie and the ``track`` line all act at the wake, so
+the present pair may come up in a different time.
+
 Hand-over and skew
 ------------------
 
@@ -206,9 +218,10 @@ The next column's ``osel`` rises on the same clock edge at which the live
 ``osel`` falls. If the two output switches overlap, the bus moves toward the
 next column's levels before the sample instant, by a few percent of the
 difference, and two adjacent columns no longer stand in the ratio of their
-photocurrents. ``seldrv`` therefore delays the rising edge of ``osel`` by 2 to
-4 ns while its falling edge goes straight through, so the next switch is still
-open at the live sample instant. The rising edge of ``pre`` is delayed by the
+photocurrents. ``seldrv`` therefore delays the rising edge of ``osel`` by 1 to
+2 ns (2 to 4 ns when the skew table below was made) while its falling edge
+goes straight through, so the next switch is still open at the live sample
+instant. The rising edge of ``pre`` is delayed by the
 same amount, so the wake stays one half-clock.
 
 ``benches/settle.sp`` contains a following column for this. It wakes during

@@ -58,8 +58,8 @@ First review
      - A pixel far beyond full scale saturates before its reset sample and
        reads dark.
      - Anti-eclipse clamp on the reset branch while ``shr`` is closed.
-     - the overload run in ``doc/records.rst``, which misses at five
-       corners and is pending (``overload-run``)
+     - the overload run in ``doc/records.rst``, which misses at seven of
+       eight corners and is pending (``overload-run``)
    * - R6
      - serious
      - If the pair powers down before its output switch opens, the Miller

@@ -5,7 +5,7 @@ Each entry is a failure met while the channel was designed, with its cause
 and the fix that the design now carries. Figures are from the schematic. A
 figure from before a fix comes from the run that showed the failure, on the
 circuits of that time, and that run is not kept. A figure for the design as
-it stands comes from the CI run of commit ``0f0cd50`` where it is a row's
+it stands comes from the CI run of commit ``1f2b05b`` where it is a row's
 figure, and otherwise from the records in ``doc/buffer_runs.rst`` and
 ``doc/records.rst``.
 

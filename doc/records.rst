@@ -11,20 +11,18 @@ the other combinations that the specification's supply and temperature
 ranges allow.
 
 Both are listed in ``benches/records.toml`` and not in
-``signoff/ascolgate.toml``, so CI does not run them. All figures on this page
-are from the schematic and come from ``signoff sim`` with ``--samples 0``,
-which is one nominal sample.
+``signoff/ascolgate.toml``, so CI does not run them. The overload and
+crossing figures on this page are from the schematic and come from
+``signoff sim`` with ``--samples 0``, which is one nominal sample.
 
 vcm source at the crossings
---------------------------
+---------------------------
 
-The low-power ``vcm`` source (``vcmbuf``, fed from the divider in ``bias``)
-was run with ``vcm_loop`` and ``vcm_shift`` at the four corners of the
-limits and the four crossings, on the circuits of commit ``f393d66``:
-
-.. code-block:: sh
-
-   signoff sim benches/records.toml vcm_loop vcm_shift --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 3
+The low-power ``vcm`` source (``vcmbuf``, fed from the divider in ``bias``,
+whose level is held from the CTIA release through the row) was run with
+``vcm_loop`` and ``vcm_shift`` at the five corners of ``make crossings`` on
+the circuits of commit ``f0a0e71`` (the crossing runs below). tt, ss_hot
+and ff_hot are corners of CI and are not part of this run.
 
 .. list-table::
    :header-rows: 1
@@ -34,53 +32,38 @@ limits and the four crossings, on the circuits of commit ``f393d66``:
      - ``vcm`` (V)
      - ``vcm_loop.pm_deg``
      - ``vcm_shift.shift_uv``
-   * - tt
-     - 21.1
-     - 0.250
-     - 65.8
-     - 28.3
    * - ss_cold
-     - 17.7
-     - 0.237
-     - 61.9
-     - 67.1
-   * - ss_hot
-     - 20.2
-     - 0.237
-     - 72.5
-     - 95.9
-   * - ff_hot
-     - 24.3
-     - 0.262
-     - 67.9
-     - 10.5
-   * - ff_hot_low
-     - 22.2
+     - 19.68
      - 0.238
-     - 69.3
-     - 11.5
+     - 61.7
+     - 42.7
+   * - ff_hot_low
+     - 25.85
+     - 0.239
+     - 72.2
+     - 5.6
    * - ff_cold
-     - 21.9
-     - 0.262
-     - 62.0
-     - 6.4
+     - 25.85
+     - 0.264
+     - 64.4
+     - 3.9
    * - ss_hot_passives_low
-     - 20.2
-     - 0.237
-     - 75.2
-     - 16.1
+     - 22.66
+     - 0.239
+     - 78.7
+     - 8.6
    * - ff_cold_passives_high
-     - 21.9
+     - 25.84
      - 0.263
-     - 57.0
-     - 43.4
+     - 55.1
+     - 32
 
-Every figure meets its row (55 degrees, 100 uV) and the plan's 25 uA budget.
-The worst phase margin is at ff, -20 C with high passives, sinking 150 uA
-with only the reference capacitors on ``vcm``. The worst shift is a bright row
-after a dark one at ss_hot, 95.9 uV, close to its limit. With the pair's
-retuned input pairs (commit ``339c5e4``) the crossing runs below gave the
-same ``vcm`` figures at every crossing.
+Every figure meets its row (55 degrees, 100 uV). The quiescent current is
+over the plan's 25 uA budget at the three fast corners, by up to 0.85 uA
+(25.851 uA at ff_hot_low). The worst phase margin is 55.09 degrees, at ff,
+-20 C with high passives, sourcing 150 uA with only the reference capacitors
+on ``vcm``, so the row holds there with 0.09 degrees to spare. The worst
+shift is a bright row after a dark one at ss_cold, 42.7 uV.
 
 Corners
 -------
@@ -138,8 +121,10 @@ Overload run
 30 us integration (0.833 nA). The column, bias, bus and bank load are those
 of the linearity deck. The detector is lit 10 us before the reset releases,
 so at 100 and 1000 times full scale the amplifier saturates before the reset
-sample. The other columns of the bank ramp with the live one and stop at
-1.0 V, about the level of a saturated column line.
+sample. The signal branch samples through the CTIA reset as well and opens
+at the release, as in the chain, so the signal sample is taken at the second
+opening of that branch. The other columns of the bank ramp with the live one
+and stop at 1.0 V, about the level of a saturated column line.
 
 The deck prints the differential output at the sample instant for each level
 (``out_1x_mv`` to ``out_1000x_mv``) and the smallest of the four
@@ -155,10 +140,10 @@ You run it with ``make overload``, which calls:
 
 .. code-block:: sh
 
-   signoff sim benches/records.toml overload --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
+   signoff sim benches/records.toml overload --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 8
 
-The table was made with ``JOBS=8`` on the circuits of commit ``8b48abe``,
-the repaired pair with its 60/0.5 input pairs. Outputs are in mV.
+The table is from ``make overload`` on the circuits of commit ``f0a0e71``,
+with the default ``JOBS=8``. The run ended with status 0. Outputs are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -172,94 +157,105 @@ the repaired pair with its 60/0.5 input pairs. Outputs are in mV.
      - Monotonic
      - Pass
    * - tt
-     - 483.63
-     - 460.08
-     - 506.87
-     - 538.24
-     - 481.63
+     - 486.93
+     - 541.98
+     - 586.32
+     - 511.42
+     - 484.93
      - 0
      - 0
    * - ss_cold
-     - 419.21
-     - 523.09
-     - 505.02
-     - 685.75
-     - 417.21
+     - 419.23
+     - 519.11
+     - 498.47
+     - 719.75
+     - 417.23
      - 0
      - 0
    * - ss_hot
-     - 415.32
-     - 481.90
-     - 444.07
-     - 502.50
-     - 413.32
+     - 417.78
+     - 521.24
+     - 483.63
+     - 592.27
+     - 415.78
      - 0
      - 0
    * - ff_hot
-     - 563.71
-     - 643.42
-     - 654.82
-     - 653.38
-     - 561.71
-     - 1
-     - 1
+     - 568.41
+     - 673.89
+     - 680.36
+     - 674.87
+     - 566.41
+     - 0
+     - 0
    * - ff_hot_low
-     - 559.02
-     - 580.15
-     - 567.74
-     - 569.58
-     - 557.02
+     - 563.86
+     - 585.13
+     - 572.70
+     - 570.13
+     - 561.86
      - 0
      - 0
    * - ff_cold
-     - 562.57
-     - 601.47
-     - 598.51
-     - 596.62
-     - 560.57
-     - 0
-     - 0
+     - 568.32
+     - 686.88
+     - 698.10
+     - 701.40
+     - 566.32
+     - 1
+     - 1
    * - ss_hot_passives_low
-     - 550.33
-     - 445.45
-     - 448.00
-     - 452.85
-     - 548.33
+     - 560.82
+     - 487.93
+     - 492.49
+     - 475.40
+     - 558.82
      - 0
      - 0
    * - ff_cold_passives_high
-     - 420.86
-     - 639.59
-     - 598.23
-     - 577.56
-     - 418.86
+     - 420.04
+     - 738.18
+     - 689.86
+     - 823.36
+     - 418.04
      - 0
      - 0
 
-No overloaded pixel reads dark: the lowest overloaded output is 444.07 mV
-(ss_hot, 100x). The review's rule is met only at ff_hot. The first cut
-(commit ``408e5d7``) met it at tt, ff_hot_low and ff_cold as well.
+The review's rule is met only at ff_cold. At seven corners every overloaded
+level reads above the 1x output, so the floor holds, and six of them miss on
+the order of the levels alone: a brighter level reads more than 2 mV below
+the level before it. The largest such drop runs from 5.49 mV at ff_hot to
+74.9 mV at tt (both 1000x after 100x). At ss_hot_passives_low every
+overloaded level reads below the 1x output, down to 475.40 mV at 1000x, and
+the order is missed as well. No overloaded pixel reads dark. The run of
+commit ``8b48abe`` met the rule only at ff_hot, and the first cut (commit
+``408e5d7``) met it at tt, ff_hot, ff_hot_low and ff_cold.
 
 From 10 times full scale on, the signal sample is saturated and equal at
-every level, and the output moves only with the reset sample and with the
-pair's own ceiling. The saturated signal plate sits at 1.03 V at tt, 0.87 V
-at ss_cold and 1.19 V at ff_hot, above the 0.13 to 0.85 V that the pair
-must drive, and the pair's output stops near 0.94 V at tt (0.87 V at
-ss_cold, 0.89 V at ss_hot, 1.02 V at ff_cold). At the same time the reset
-plate is still rising through the sampling resistor when the clamp acts
-(0.49 V at tt at 10x against 0.24 V at 1x). With the signal clipped by the
-pair and the reset raised by the clamp, the 10x output at tt reads 23.6 mV
-under the 1x output. At 100 and 1000 times the clamp holds the reset plate
-lower (0.44 and 0.41 V at tt), so those levels read brighter again.
+every level. The saturated signal plate sits at 1.03 V at tt, 0.87 V at
+ss_cold and 1.19 V at ff_hot, above the 0.13 to 0.85 V that the pair must
+drive, and the pair now follows it onto the bus within 4 mV at every corner
+(1.025 V at tt). In the run of commit ``8b48abe`` the pair's output stopped
+near 0.94 V at tt. The output therefore moves with the reset sample alone.
+The reset plate is still rising through the sampling resistor when the clamp
+acts, and the level at which the clamp holds it changes from one overload to
+the next: at tt it is 0.49 V at 10x, 0.44 V at 100x and 0.52 V at 1000x,
+against 0.23 V at 1x. That is why the 1000x output at tt reads 74.9 mV under
+the 100x output. At ff_cold the reset plate falls from 0.44 to 0.43 V over
+the three overloads, so each level reads a little brighter than the last.
 
-At ss_hot_passives_low every overloaded level reads below the 1x output. The
-low MIM capacitance gives 550.33 mV at 1x, while the saturated signal is
-clipped by the pair at 0.90 V and the clamp holds the reset plate at 0.45 V.
+At ss_hot_passives_low the low MIM capacitance gives 560.82 mV at 1x. From
+10x on, the column line itself stops at 0.946 V, and the clamp holds the
+reset plate at 0.45 to 0.47 V, so the overloaded difference cannot reach the
+1x output.
 
 The detector in the deck is a current source with no forward diode, so the
 1000x case (833 nA) depends on the bench: in the first cut a probe showed
 the CTIA output pulled below ground through the closed reset switch, which
-leaves the reset sample below the clamp.
+leaves the reset sample below the clamp. In this run the 1000x reset sample
+at ss_cold and ff_cold_passives_high (amplifier at 1.24 and 1.55 V) is lower
+than the 100x one (1.71 and 1.89 V), which gives those corners their
+brightest reading.
 
 Crossing runs
 -------------
@@ -302,17 +298,12 @@ You run them with ``make crossings``, which calls:
 
 .. code-block:: sh
 
-   signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability vcm_loop vcm_shift power --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 4
+   signoff sim benches/records.toml settle ctia_loop pixel_dc offset stability vcm_loop vcm_shift power --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 8
 
-The tables were made with ``JOBS=3`` on the circuits of commit ``339c5e4``,
-all blocks from their schematics. In that run the stability deck found no
-operating point at ff_cold, so its ``.nodeset`` was added (commit
-``ae3f039``) and the stability deck alone was run again at the five
-crossings:
-
-.. code-block:: sh
-
-   signoff sim benches/records.toml stability --corner ss_cold,ff_hot_low,ff_cold,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 3
+The tables are from ``make crossings`` on the circuits of commit
+``f0a0e71``, with the default ``JOBS=8`` and all blocks from their
+schematics. The run ended with status 0, and every bench ran at every
+corner.
 
 The settling deck also runs the 10 MHz stretch row at each corner, because
 ``benches/records.toml`` includes the limits. ``ss_cold`` is a corner of the
@@ -331,50 +322,50 @@ limits too, and is listed here because the crossing list starts from it.
      - ``power.bias_ua``
      - ``power.plate_floor_v``
    * - ss_cold
-     - 0.97
-     - 94.3 (2 pF)
-     - 65.9
-     - -0.020
-     - 21.72
-     - 0.383
-     - 41.9
-     - 0.191
+     - 0.92
+     - 94.2 (2 pF)
+     - 60.1
+     - -0.0215
+     - 22.86
+     - 0.344
+     - 26.0
+     - 0.192
    * - ff_hot_low
-     - 0.55
+     - 0.47
      - 74.1
-     - 64.9
-     - -0.020
-     - 10.79
-     - 0.353
-     - 47.0
-     - 0.183
+     - 58.8
+     - -0.024
+     - 3.70
+     - 0.399
+     - 32.3
+     - 0.192
    * - ff_cold
-     - 0.35
-     - 72.4
-     - 65.1
-     - -0.031
-     - 0.93
-     - 0.406
-     - 45.5
-     - 0.174
+     - 0.71
+     - 72.5
+     - 59.2
+     - -0.0319
+     - 1.86
+     - 0.383
+     - 30.9
+     - 0.175
    * - ss_hot_passives_low
-     - 0.32
-     - 79.4
-     - 64.3
-     - -0.018
-     - 9.66
-     - 0.393
-     - 44.9
-     - 0.202
+     - 0.36
+     - 79.2
+     - 57.8
+     - -0.0202
+     - 7.12
+     - 0.395
+     - 29.2
+     - 0.210
    * - ff_cold_passives_high
-     - 0.43
-     - 81.6
-     - 67.0
-     - -0.030
-     - 7.86
-     - 0.422
-     - 45.2
-     - 0.179
+     - 0.47
+     - 81.8
+     - 61.5
+     - -0.0316
+     - 8.87
+     - 0.380
+     - 30.7
+     - 0.180
 
 The gated pair drew at most 0.055 uA (ff_hot_low).
 
@@ -390,60 +381,62 @@ The gated pair drew at most 0.055 uA (ff_hot_low).
      - ``column_source_ua``
      - ``ctia_gain_db``
    * - ss_cold
-     - 0.151
+     - 0.149
      - 0.646
-     - 0.237
-     - 169
-     - 272
+     - 0.2379
+     - 111
+     - 295
      - 1.90
-     - 46.98
+     - 47.07
    * - ff_hot_low
      - 0.270
-     - 0.763
-     - 0.238
-     - 180
-     - 359
-     - 1.96
-     - 46.82
+     - 0.767
+     - 0.23924
+     - 143
+     - 340
+     - 1.97
+     - 46.83
    * - ff_cold
-     - 0.186
+     - 0.182
      - 0.680
-     - 0.263
-     - 134
-     - 331
-     - 1.92
-     - 47.13
+     - 0.26365
+     - 99
+     - 319
+     - 1.93
+     - 47.09
    * - ss_hot_passives_low
-     - 0.236
-     - 0.729
      - 0.237
-     - 234
-     - 309
-     - 1.95
-     - 46.81
+     - 0.733
+     - 0.23844
+     - 176
+     - 323
+     - 1.96
+     - 46.79
    * - ff_cold_passives_high
-     - 0.186
+     - 0.182
      - 0.680
-     - 0.263
-     - 115
-     - 331
-     - 1.92
-     - 47.13
+     - 0.2635
+     - 82
+     - 319
+     - 1.93
+     - 47.09
 
-Every row holds at every crossing. The worst settling error is 0.97 mV, on
-``busr`` in the up case at ss_cold. These figures include the following
-column, which takes the bus at the sample instant, and the delayed rising
-edges of ``osel`` and ``pre``. The 10 MHz stretch row is missed at every
-crossing but ff_cold. The lowest inverting input of the live pair between
-wake and sample instant (``input_min_v``) is -0.46 V at ss_cold, -0.38 to
--0.41 V at ff_cold, ff_cold_passives_high and ss_hot_passives_low, and
--0.15 V at ff_hot_low. This is the first read after a long idle, which is
-listed in ``signoff/pending``.
+Every row holds at every crossing, except the 10 MHz stretch row, which is
+missed at every crossing but ff_cold (22.86 mV at ss_cold). The worst
+settling error is 0.92 mV, on ``busr`` in the up case at ss_cold. These
+figures include the following column, which takes the bus at the sample
+instant, and the delayed rising edges of ``osel`` and ``pre``. The phase
+margin of the ``vcm`` source, 55.09 degrees at ff_cold_passives_high, is the
+figure closest to its row. The lowest inverting input of the live pair
+between wake and sample instant (``input_min_v``) is -0.194 V at ss_cold and
+-0.157 to -0.185 V at the four other crossings, at the 5 MHz clock. It is the
+dip at the closing of the output switch onto the bus line that starts 0.5 V
+below the held output.
 
-The column line spans 0.151 to 0.763 V, and with the 0.05 V of the
-reset-sample delay it stays inside 0.13 to 0.85 V. The CTIA gain is 46.8 to
-47.1 dB, under the plan's 50 dB target, as it is at the four corners of CI.
-The linearity row is what binds it.
+The column line spans 0.149 to 0.767 V, and with the 0.05 V of the
+reset-sample delay it stays inside 0.13 to 0.85 V. The CTIA gain is 46.79
+to 47.09 dB, under the plan's 50 dB target, as it is at the four corners of
+CI. The linearity row is what binds it.
 
 Clamp tied off
 --------------
@@ -464,7 +457,9 @@ Both states were checked with a block deck of ``dsh`` and ``bias`` that is not
 kept in ``benches/``. The column is held through a 10 um poly resistor, and
 the reset plate is read after 9.7 us of tracking. The threshold is the plate
 level at which the plate falls 10 mV behind a column ramp of 3.25 mV/us with
-the pin on ``vbp``.
+the pin on ``vbp``. The table is from the run made when the sense was added
+(commit ``408e5d7``). That deck was not run on the circuits of commit
+``f0a0e71``, so the table still quotes the older circuits.
 
 .. list-table::
    :header-rows: 1
@@ -530,10 +525,10 @@ Before the change the same deck read -65.67 mV at 0.3 V and -152.62 mV at
 Not run at the crossings
 ------------------------
 
-The glitch, noise, linearity, chain, range and wake decks were not run
-at the crossings, and no mismatch samples were taken there. The bias-up time
-of the pair at wake (finding R12) is recorded at the crossings on the buffer
-pair page.
+The glitch, noise, linearity, chain, rows, supply step, range and wake decks
+were not run at the crossings, and no mismatch samples were taken there. The
+bias-up time of the pair at wake (finding R12) is recorded at the crossings
+on the buffer pair page, from an older run.
 
 Mismatch runs
 -------------
@@ -543,14 +538,17 @@ ss_cold and ff_hot, and the whole channel with 10 samples at tt:
 
 .. code-block:: sh
 
-   signoff sim signoff/ascolgate.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/signoff/mc-offset
-   signoff sim benches/records.toml chain --corner tt --samples 10 -j 4 --out build/signoff/mc-chain
+   signoff sim signoff/ascolgate.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 8 --out build/signoff/mc-offset
+   signoff sim benches/records.toml chain --corner tt --samples 10 -j 8 --out build/signoff/mc-chain
 
-The figures below are from ``make mc JOBS=5`` on the circuits of commit
-``ae3f039``. The offset runs simulate the pair from its extracted layout,
-because ``signoff/ascolgate.toml`` gives ``colbuf`` its layout, and every
-other block from its schematic. The chain runs take every block from its
-schematic.
+The figures below are from ``make mc`` on the circuits of commit
+``f0a0e71``, with the default ``JOBS=8``. The run ended with status 0. The
+offset runs simulate the pair from its extracted layout (the 15.00 x
+525.18 um strip, which matched its schematic in LVS), because
+``signoff/ascolgate.toml`` gives ``colbuf`` its layout, and every other
+block from its schematic. The chain runs take every block from its
+schematic. The least and greatest samples are given as the run printed
+them.
 
 .. list-table::
    :header-rows: 1
@@ -560,25 +558,26 @@ schematic.
      - Least sample (mV)
      - Greatest sample (mV)
    * - tt
-     - 2.54
-     - -4.34
-     - 4.93
+     - 2.93
+     - -5.6074
+     - 4.947
    * - ss_cold
-     - 2.58
-     - -4.40
-     - 5.08
+     - 2.95
+     - -5.7858
+     - 4.8525
    * - ff_hot
-     - 2.53
-     - -4.89
-     - 4.31
+     - 2.90
+     - -5.3412
+     - 5.0915
 
-The sigma stays within the specification's 4 mV at all three corners. It is
-higher than the 2.16 mV of the 40/1 input pair that came before, because the
-input devices are now 30 um2.
+The sigma stays within the specification's 4 mV at all three corners, with
+2.95 mV at ss_cold the worst. It is higher than the 2.54 mV (tt) of the run
+of commit ``ae3f039``, before the pair was repaired and drawn again, and
+this run does not tell the causes apart.
 
 The chain's ratio of two adjacent columns, held to the specification's 3 %
-in every sample (the record's own row ``chain_mismatch``), is missed in one
-sample of ten:
+in every sample (the record's own row ``chain_mismatch``), is met in all ten
+samples:
 
 .. list-table::
    :header-rows: 1
@@ -595,25 +594,23 @@ sample of ten:
      - 9
      - 10
    * - ``ratio_error_pct``
-     - 0.90
-     - 4.25
-     - 0.95
      - 0.40
-     - 1.21
-     - 1.65
-     - 1.99
-     - 1.48
-     - 1.10
-     - 1.54
+     - 1.17
+     - 0.64
+     - 0.57
+     - 1.16
+     - 1.26
+     - 0.12
+     - 0.94
+     - 0.77
+     - 1.98
 
-The nominal sample gives 0.37 %. The dimmer column reads about 194 mV, so
-each millivolt of a column's own offset moves the ratio by about 0.5 %, and a
-column offset of 2.5 mV sigma spreads the ratio by about 1.5 % on its own.
-The specification holds the ratio at every corner, not over mismatch, and
-its offset row is met. The miss is listed in ``signoff/pending``. With 40/1
-input pairs and 90 uA tails the same run gave 3.89 % in the same sample
-(commit ``7e6521a``). The gain error at typical stays between 2.39 and
-4.73 % over the samples, within the specification's 10 %.
+The nominal sample gives 0.22 %. The dimmer column reads about 196 mV, so
+each millivolt of a column's own offset moves the ratio by about 0.5 %. Over
+the ten samples that column's output has a sigma of 2.41 mV. The run of
+commit ``ae3f039`` missed the row in one sample (4.25 % in sample 2). The
+gain error at typical stays between 2.11 and 3.49 % over the samples, within
+the specification's 10 %.
 
 Offset over 200 samples
 -----------------------
@@ -629,7 +626,9 @@ tighter estimate of the column-to-column differential offset. You run it with
 
 At commit ``408e5d7`` it gave a sigma of 1.82 mV against the specification's
 4 mV, with samples from -4.23 to 5.55 mV. The 30-sample run of the same
-commit gave 1.81 mV.
+commit gave 1.81 mV. This record was not run again on the circuits of commit
+``f0a0e71``, whose 30-sample sigma at tt is 2.93 mV (Mismatch runs above),
+so it quotes the older circuits.
 
 
 Model records
@@ -697,10 +696,13 @@ Results
 ~~~~~~~
 
 The figures below are from ``make model-inl256`` and ``make model-line640``
-at commit ``6a7bc7e``. The parameter file was written by ``make model`` at
-typical on the circuits of commit ``90d9411``, which the model commits do
-not change. In that run the model agreed with the transistors within
-1.431 mV, and its offset sigma was 2.61 mV over ten mismatch draws.
+at commit ``6a7bc7e``. They were not run again on the circuits of commit
+``f0a0e71``, so this section still quotes the older model and parameter
+file, and the line testbench has changed since (commit ``cb1ae64``). The
+parameter file was written by ``make model`` at typical on the circuits of
+commit ``90d9411``, which the model commits do not change. In that run the
+model agreed with the transistors within 1.431 mV, and its offset sigma was
+2.61 mV over ten mismatch draws.
 
 .. list-table::
    :header-rows: 1

@@ -47,48 +47,80 @@ its own scan.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit `5435fbc` with an empty
-HOME, on 2026-12-22 (the runs of commits `68a19e2` and `14d0490` gave the
-same values, and `14d0490` also ended in `SIGNOFF PASS` for both). `colbuf` was simulated from its extracted layout (Magic,
-capacitance only) wherever a bench places it, and every other block from its
-schematic, with junction areas and estimated wire loads. The worst corner is
-named. That run ended in `SIGNOFF PASS` for both `signoff/ascolgate.toml`
-and `signoff/colbuf.toml`, with all three planted faults of the first and
-the layout fault of the second caught. The full table, with each row's
-source, is in the datasheet (`doc/datasheet.rst`, made from that run).
-Later commits change only documents.
+Figures from `.ci/run` on a fresh clone of commit `1f2b05b` with an empty
+HOME and a read-only copy of the shared documents beside it, on 2026-12-22:
+exit 0 in 23 minutes on 8 cores, with `SIGNOFF PASS` for both
+`signoff/ascolgate.toml` (29 of 29 rows, 5 of 5 planted faults caught) and
+`signoff/colbuf.toml` (DRC, LVS, extraction, settling on the extracted pair,
+and the layout fault caught). `colbuf` was simulated from its extracted
+layout (Magic, capacitance only) wherever a bench places it, and every other
+block from its schematic, with junction areas and estimated wire loads. The
+worst corner is named. The full table, with each row's source, is in the
+datasheet (`doc/datasheet.rst`, made from that run). Later commits change
+only documents, comments and the wording of `signoff/pending`. A row marked
+"thin" has less than 20 % margin on its limit.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.53 mV (ss_hot 1.31, tt 0.46, ff_hot 0.52) | ss_cold | met |
-| Hand-over glitch | at most 2 mV | 0.0067 mV | ss_cold | met |
-| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 395 uV | ff_hot | met |
-| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.083 % | ss_hot | met |
-| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 70.2 deg | ff_hot, 10 pF | met |
-| Offset, column to column, sigma of 30 samples | at most 4 mV | 2.54 mV | tt | met |
-| Pair current, active | at most 0.8 mA | 0.364 mA | tt | met |
+| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.56 mV (ss_hot 1.31, ff_hot 1.02, tt 0.57) | ss_cold | met |
+| Hand-over glitch | at most 2 mV | 0.0080 mV | tt | met |
+| Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 406 uV | ff_hot | met, thin |
+| Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.068 % | ss_hot | met |
+| Phase margin of each buffer, 1 to 10 pF | at least 55 deg | 69.8 deg | ff_hot, 10 pF | met |
+| Offset, column to column, sigma of 30 samples | at most 4 mV | 2.93 mV | tt | met |
+| Pair current, active | at most 0.8 mA | 0.346 mA | tt | met |
 | Pair current, gated off | at most 1 uA | 0.0005 uA | tt | met |
-| Whole channel, gain at typical (both gains) | at most 10 % | 4.20 % | tt | met |
-| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.29 % | tt | met |
-| CTIA phase margin in reset | at least 55 deg | 65.3 deg | ff_hot | met |
-| `vcm` source phase margin, 64-column load | at least 55 deg | 61.9 deg | ss_cold | met |
-| Model against transistors, settled differential output | at most 3 mV | 1.43 mV | tt | met |
+| Whole channel, gain at typical (both gains) | at most 10 % | 2.84 % | tt | met |
+| Whole channel, ratio of two columns over the hand-over | at most 3 % | 0.58 % | ss_hot | met |
+| CTIA phase margin in reset | at least 55 deg | 59.3 deg | ff_hot | met, thin |
+| `vcm` source phase margin, 64-column load | at least 55 deg | 61.7 deg | ss_cold | met, thin |
+| Model against transistors, settled differential output | at most 3 mV | 1.22 mV | tt | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | met |
 | Sequencer flow: route and antenna violations | 0, 0 | 0, 0 | OpenROAD | met |
-| Sequencer flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 71.8 and 77.8 ns, hold 0.87 and 0.24 ns | slow, fast | met |
-| Bias and `vcm` source current (own row) | at most 50 uA | 48.1 uA | ff_hot | met |
-| `vcm` difference between the sample openings (own row) | at most 100 uV | 95.9 uV | ss_hot | met |
-| Lowest hold plate after gate-off (own row) | at least -0.2 V | 0.078 V | ff_hot | met |
-| Line power, 640 columns at 5 MHz, from the model (own row) | at most 4.5 mW | 4.48 mW (896 pJ a column read) | tt | met |
-| Window fixed-pattern noise, 64 columns, from the model (own row) | at most 4 mV | 2.74 mV | tt | met |
-| Settling at a 10 MHz column clock (stretch) | at most 2 mV | 62.5 mV | ss_cold | missed, gates nothing |
-| Noise at most 300 uV (stretch) | at most 300 uV | 395 uV | ff_hot | missed, gates nothing |
+| Sequencer flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | setup 71.8 and 77.8 ns, hold 0.60 and 0.21 ns | slow, fast | met |
+| Bias and `vcm` source current (own row) | at most 50 uA | 33.5 uA | ff_hot | met |
+| `vcm` difference between the sample openings (own row) | at most 100 uV | 68.6 uV | ss_hot | met |
+| Lowest hold plate after gate-off (own row) | at least -0.2 V | 0.040 V | ss_cold | met |
+| Line power, every term, logic included, from the model (own row) | at most 4.5 mW | 3.91 mW (656 pJ a column read) | tt | met, thin |
+| Window fixed-pattern noise, 64 columns, from the model (own row) | at most 4 mV | 2.96 mV | tt | met |
+| Row memory, bright read after a dark row against after a bright row (own row) | at most 0.5 mV | 0.259 mV | ff_hot | met |
+| Lowest op-amp input from wake to sample, four rows of scanning (own row) | at least -0.2 V | -0.143 V | ss_cold | met |
+| Change of a row's difference for a 10 mV supply step between the openings (own row) | at most 0.1 mV | 0.061 mV | ss_hot | met |
+| Settling at a 10 MHz column clock (stretch) | at most 2 mV | 49.8 mV | ss_cold | missed, gates nothing |
+| Noise at most 300 uV (stretch) | at most 300 uV | 406 uV | ff_hot | missed, gates nothing |
 
-The pixel CTIAs of a 640-pixel row draw 0.37 mW more, which the line power
-leaves out. The drawn pair is one strip 15.00 um wide and 456.8 um tall
-(6852 um2), with every capacitor as a 13.5 um wide MIM unit over the devices
+The energy of a column read at typical, from the same run's model bench:
+
+| Term | Energy a read | Line power |
+|---|---|---|
+| column sources, 640 on the whole line | 383.6 pJ | 2.286 mW |
+| bias and `vcm`, ten banks | 90.3 pJ | 0.538 mW |
+| clamps while `shr` is closed | 42.1 pJ | 0.251 mW |
+| each pair for its two half-clocks | 124.5 pJ | 0.742 mW |
+| gated pairs' leakage | 0.1 pJ | 0.001 mW |
+| logic, ten sequencers clocked in their own scan | 15.2 pJ | 0.091 mW |
+| line, every term | 655.8 pJ | 3.908 mW |
+
+A line is the row's sampling and integration as the chain bench times them
+(43.4 us to the first output-select) and the scan of 640 columns at 100 ns
+each, 107.4 us in all, lines back to back. The logic term takes the flow's
+power of one sequencer with the scan's own activity at the typical library:
+0.139 mW through its 6.8 us scan and 0.26 uW with its clock stopped. The
+pixel CTIAs of a 640-pixel row draw 0.37 mW more, which the line leaves out.
+
+Three rows were to get about twice their margin. The bias and `vcm` source
+went from 48.1 to 33.5 uA (ff_hot) and the `vcm` difference from 95.9 to
+68.6 uV (ss_hot), about 1.5 times margin each: at this loop's output
+impedance, halving the `vcm` difference again takes about twice the current
+or four times the decoupling, so the two cannot both be doubled. The line
+power went from 4.48 to 3.91 mW, of which the column sources alone, on for
+the whole line in this mode, take 2.29 mW; twice the margin needs the
+sources gated to the row's sampling, which is not built yet.
+
+The drawn pair is one strip 15.00 um wide and 525.2 um tall (7878 um2),
+with every capacitor as a 13.5 um wide MIM unit over the devices
 (`doc/colbuf_layout.png`, drawn by `make layout-png`). DRC (the kit's KLayout
-deck and Magic's full rules) and LVS pass, the extraction gives 1204 fF of
+deck and Magic's full rules) and LVS pass, the extraction gives 1464 fF of
 wiring capacitance, and the planted layout slip is caught by LVS.
 
 ## Using it
@@ -108,7 +140,7 @@ that every failing item is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make chain` | one line of the whole channel at typical: four columns over the bus hand-over, with the sequencer co-simulated |
-| `make test` | the sequencer test, the known-answer tests of the measurement scripts, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the sequencer test, the known-answer tests of the measurement scripts, the co-simulation smoke test, then `signoff run` on every configuration in `signoff/`, side by side, each printing its output when it ends |
 | `make corners` | the chain at every corner |
 | `make mc` | the offset bench with 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and the chain with 10 at typical (records, see `doc/records.rst`) |
 | `make range`, `make wake`, `make wake-time` | buffer records outside CI, see `doc/buffer_runs.rst` |
@@ -144,4 +176,9 @@ that every failing item is listed in `signoff/pending`.
 ## Open items
 
 Everything that is not met or not built yet is in `signoff/pending`, which
-`make test` prints before it runs `signoff`. OPEN_ITEMS_TEXT
+`make test` prints before it runs `signoff`. Outside the rows, the overload
+run misses the review's rule at seven of eight corners: no overloaded pixel
+reads dark, but the output is not monotonic from 1 to 1000 times full scale,
+and at ss and 85 C with low passives the overloaded levels read below the 1x
+output. The column source is not saturated down to the plan's 0.06 V. The
+10 MHz settling and 300 uV noise stretch rows are missed.
