@@ -48,8 +48,10 @@ its own scan.
 ## Results
 
 Figures from `.ci/run` on a fresh clone of commit `1f2b05b` with an empty
-HOME and a read-only copy of the shared documents beside it, on 2026-12-22:
-exit 0 in 23 minutes on 8 cores, with `SIGNOFF PASS` for both
+HOME and a read-only copy of the shared documents beside it, on 2026-12-22
+(the same run of commit `7595e5d`, which adds only these documents, gave the
+same 91 values in 20 minutes): exit 0 in 23 minutes on 8 cores, with
+`SIGNOFF PASS` for both
 `signoff/ascolgate.toml` (29 of 29 rows, 5 of 5 planted faults caught) and
 `signoff/colbuf.toml` (DRC, LVS, extraction, settling on the extracted pair,
 and the layout fault caught). `colbuf` was simulated from its extracted
