@@ -40,11 +40,13 @@ check: seqr-test seqr-reset script-test cosim-smoke
 
 # The configurations run side by side, because the faults of the models
 # configuration leave most cores idle; each one's output is printed when it
-# ends.
+# ends. A status left from an earlier run is removed first, so a run that
+# writes none fails.
 signoff: build layout
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p $(BUILD)
+	@rm -f $(BUILD)/signoff-*.status
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config, output in $(BUILD)/signoff-$$name.log"; \
