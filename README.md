@@ -49,9 +49,10 @@ its own scan.
 
 Figures from `.ci/run` on a fresh clone of commit `1f2b05b` with an empty
 HOME and a read-only copy of the shared documents beside it, on 2026-12-22
-(the same run of commit `7595e5d`, which adds only these documents, gave the
-same 91 values in 20 minutes): exit 0 in 23 minutes on 8 cores, with
-`SIGNOFF PASS` for both
+(the same run of commit `7595e5d`, which adds only these documents, and of
+commit `e092cb6`, whose sign-off target also removes the status files of an
+earlier run, gave the same 91 values in 20 and 19 minutes): exit 0 in
+23 minutes on 8 cores, with `SIGNOFF PASS` for both
 `signoff/ascolgate.toml` (29 of 29 rows, 5 of 5 planted faults caught) and
 `signoff/colbuf.toml` (DRC, LVS, extraction, settling on the extracted pair,
 and the layout fault caught). `colbuf` was simulated from its extracted
@@ -59,7 +60,8 @@ layout (Magic, capacitance only) wherever a bench places it, and every other
 block from its schematic, with junction areas and estimated wire loads. The
 worst corner is named. The full table, with each row's source, is in the
 datasheet (`doc/datasheet.rst`, made from that run). Later commits change
-only documents, comments and the wording of `signoff/pending`. A row marked
+only documents, comments, the wording of `signoff/pending` and that status
+cleanup. A row marked
 "thin" has less than 20 % margin on its limit.
 
 | Row | Limit | Worst figure | At | Status |
