@@ -61,8 +61,7 @@ block from its schematic, with junction areas and estimated wire loads. The
 worst corner is named. The full table, with each row's source, is in the
 datasheet (`doc/datasheet.rst`, made from that run). Later commits change
 only documents, comments, the wording of `signoff/pending` and that status
-cleanup. A row marked
-"thin" has less than 20 % margin on its limit.
+cleanup. A row marked "thin" has less than 20 % margin on its limit.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
