@@ -90,3 +90,44 @@ proc worst_of {items sense} {
     }
     return [list $worst $at]
 }
+
+# Read the logic power of one bank, comment lines begin with #
+proc logic_power {path} {
+    if {![file readable $path]} {
+        fail "no logic power file $path, which the flow writes (make flow)"
+    }
+    set names {logic_scan_mw logic_stopped_mw logic_scan_ns}
+    set values {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            fail "$path line $number is not a name and a value: '$line'"
+        }
+        lassign $fields name value
+        if {$name ni $names} {
+            fail "$path line $number names an unknown figure $name"
+        }
+        if {[dict exists $values $name]} {
+            fail "$path line $number repeats $name"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            fail "$path line $number gives $name as '$value', which is not a number"
+        }
+        if {$value < 0} {
+            fail "$path line $number gives $name as $value, which is negative"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path lacks $name"
+        }
+    }
+    return $values
+}

@@ -279,20 +279,8 @@ if {$from eq ""} {
         fail "model/logic_power.txt is missing, copy $built there"
     }
     set fresh [dict create logic_scan_mw $power_mw(scan) logic_stopped_mw $power_mw(stopped) logic_scan_ns $time_ns(scan)]
-    set kept [dict create]
-    foreach line [split [read_text $committed] \n] {
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        if {![regexp {^(\w+) (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            fail "model/logic_power.txt has a line that is not a name and a number: $line"
-        }
-        dict set kept $name $value
-    }
+    set kept [logic_power $committed]
     dict for {name value} $fresh {
-        if {![dict exists $kept $name]} {
-            fail "model/logic_power.txt lacks $name, copy $built there"
-        }
         set old [dict get $kept $name]
         if {abs($old - $value) > 0.02 * abs($value)} {
             fail "model/logic_power.txt gives $name $old, this run $value (more than 2 % apart), copy $built there"
