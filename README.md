@@ -60,8 +60,10 @@ layout (Magic, capacitance only) wherever a bench places it, and every other
 block from its schematic, with junction areas and estimated wire loads. The
 worst corner is named. The full table, with each row's source, is in the
 datasheet (`doc/datasheet.rst`, made from that run). Later commits change
-only documents, comments, the wording of `signoff/pending` and that status
-cleanup. A row marked "thin" has less than 20 % margin on its limit.
+only documents, comments, the wording of `signoff/pending`, that status
+cleanup, and one shared reader of the committed logic power file for the
+flow and model scripts. A row marked "thin" has less than 20 % margin on its
+limit.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
