@@ -49,9 +49,11 @@ its own scan.
 
 Figures from `.ci/run` on a fresh clone of commit `1f2b05b` with an empty
 HOME and a read-only copy of the shared documents beside it, on 2026-12-22
-(the same run of commit `7595e5d`, which adds only these documents, and of
+(the same run of commit `7595e5d`, which adds only these documents, of
 commit `e092cb6`, whose sign-off target also removes the status files of an
-earlier run, gave the same 91 values in 20 and 19 minutes): exit 0 in
+earlier run, and of commit `273383b`, whose flow and model scripts share one
+reader of the logic power file, gave the same 91 values in 20, 19 and
+21 minutes): exit 0 in
 23 minutes on 8 cores, with `SIGNOFF PASS` for both
 `signoff/ascolgate.toml` (29 of 29 rows, 5 of 5 planted faults caught) and
 `signoff/colbuf.toml` (DRC, LVS, extraction, settling on the extracted pair,
