@@ -1,4 +1,4 @@
-# Bus settling at the sample instant
+# Bus settling, each line read at the 50 % fall of the live pair's osel
 
 source [file join [file dirname [info script]] wave.tcl]
 

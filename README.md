@@ -33,17 +33,17 @@ off, so the scan never disturbs the bank's `vcm`. That comes from `vcmbuf`, a
 class-AB buffer of about 20 uA that supplies the sample closings of all 64
 columns of a bank.
 
-Three repairs keep one row from leaking into the next and keep the supply
-out of the row's difference. While the pair is off, its Miller capacitor's
-floating plate is tied to the output, so the capacitor holds no charge from
-one read to the next; its references open on a `track` line from `seldrv`
-before the tail turns on; and a copy of the wake branch holds the pull-up
-control until the tail is up. The signal branch samples through the CTIA
-reset as well, so each row's signal sample starts from that row's reset
+Three repairs keep the pair from carrying one row into the next and keep the
+supply out of the row's difference. While the pair is off, its Miller
+capacitor's floating plate is tied to the output, so the capacitor holds no
+charge from one read to the next; its references open on a `track` line from
+`seldrv` before the tail turns on; and a copy of the wake branch holds the
+pull-up control until the tail is up. The signal branch samples through the
+CTIA reset as well, so each row's signal sample starts from that row's reset
 level. `vcm`'s reference is held from the CTIA release through the row, and
-the pair's counter-charge swings from a rail that is held the same way.
-Each bank's sequencer runs on the kit's clock gate and is clocked only for
-its own scan.
+the pair's counter-charge swings from a rail that is held the same way. Each
+bank's sequencer runs on the kit's clock gate and is clocked only for its
+own scan.
 
 ## Results
 
@@ -69,7 +69,7 @@ limit.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.56 mV (ss_hot 1.31, ff_hot 1.02, tt 0.57) | ss_cold | met |
+| Settling, 0.5 V steps into 5 pF after a 100 ns wake | at most 2 mV | 1.56 mV (ss_hot 1.31, ff_hot 1.02, tt 0.57) | ss_cold | met on nominal devices, read at the fall of `osel`; with mismatch, read at the clock edge, fails at ss_cold |
 | Hand-over glitch | at most 2 mV | 0.0080 mV | tt | met |
 | Noise, differential, high gain (estimate from .noise and kTC) | at most 450 uV | 406 uV | ff_hot | met, thin |
 | Linearity, INL of 16 levels at each gain | at most 0.3 % | 0.068 % | ss_hot | met |
@@ -90,7 +90,7 @@ limit.
 | Lowest hold plate after gate-off (own row) | at least -0.2 V | 0.040 V | ss_cold | met |
 | Line power, every term, logic included, from the model (own row) | at most 4.5 mW | 3.91 mW (656 pJ a column read) | tt | met, thin |
 | Window fixed-pattern noise, 64 columns, from the model (own row) | at most 4 mV | 2.96 mV | tt | met |
-| Row memory, bright read after a dark row against after a bright row (own row) | at most 0.5 mV | 0.259 mV | ff_hot | met |
+| Row memory, a bright read after a dark row against a bright read after a bright row, for a column that follows another read of the same line on the bus (own row) | at most 0.5 mV | 0.259 mV | ff_hot | met. The first column of a window takes the bus from the previous line's last read and misses 0.5 mV at ss_cold. |
 | Lowest op-amp input from wake to sample, four rows of scanning (own row) | at least -0.2 V | -0.143 V | ss_cold | met |
 | Change of a row's difference for a 10 mV supply step between the openings (own row) | at most 0.1 mV | 0.061 mV | ss_hot | met |
 | Settling at a 10 MHz column clock (stretch) | at most 2 mV | 49.8 mV | ss_cold | missed, gates nothing |
