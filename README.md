@@ -53,8 +53,7 @@ HOME and a read-only copy of the shared documents beside it, on 2026-12-22
 commit `e092cb6`, whose sign-off target also removes the status files of an
 earlier run, and of commit `273383b`, whose flow and model scripts share one
 reader of the logic power file, gave the same 91 values in 20, 19 and
-21 minutes): exit 0 in
-23 minutes on 8 cores, with `SIGNOFF PASS` for both
+21 minutes): exit 0 in 23 minutes on 8 cores, with `SIGNOFF PASS` for both
 `signoff/ascolgate.toml` (29 of 29 rows, 5 of 5 planted faults caught) and
 `signoff/colbuf.toml` (DRC, LVS, extraction, settling on the extracted pair,
 and the layout fault caught). `colbuf` was simulated from its extracted
@@ -62,10 +61,15 @@ layout (Magic, capacitance only) wherever a bench places it, and every other
 block from its schematic, with junction areas and estimated wire loads. The
 worst corner is named. The full table, with each row's source, is in the
 datasheet (`doc/datasheet.rst`, made from that run). Later commits change
-only documents, comments, the wording of `signoff/pending`, that status
-cleanup, and one shared reader of the committed logic power file for the
-flow and model scripts. A row marked "thin" has less than 20 % margin on its
-limit.
+only documents, comments, the wording of `signoff/pending` and of one row's
+description, that status cleanup, and one shared reader of the committed
+logic power file for the flow and model scripts. The same run of commit
+`2bfa04b`, which narrows the settling and row-memory descriptions, on
+2026-12-23 exited 0 in 21 minutes with `SIGNOFF PASS` for both
+configurations, and the datasheet script, given its results and the name of
+the run of `1f2b05b`, wrote the committed datasheet unchanged, so every
+row's worst figure is the same. A row marked "thin" has less than 20 %
+margin on its limit.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
